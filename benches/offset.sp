@@ -1,0 +1,260 @@
+* offset: each column's trip point by successive approximation of its source line over five reads
+.param refsel=0
+.param ratio={refsel==3 ? 5/12 : (refsel+1)/12}
+.param vref_nom={vdd*ratio}
+.param t0=2.5n
+.param tclk=2.5n
+
+VSUP vsup 0 {vdd}
+RSUP vsup vsup_l 1
+LSUP vsup_l vdd 1n
+VVDDN vddn 0 {vdd}
+
+* ladder controls, static
+VEN en_s 0 {vdd}
+REN en_s en 50
+VPARK park 0 0
+VVSEL0 vsel0 0 {vdd*(refsel==0)}
+VVSEL1 vsel1 0 {vdd*(refsel==1)}
+VVSEL2 vsel2 0 {vdd*(refsel==2)}
+VVSEL3 vsel3 0 {vdd*(refsel==3)}
+XREF en park vsel0 vsel1 vsel2 vsel3 vsel0 vsel1 vsel2 vsel3 vref vbias vdd 0 vref_gen
+
+* phase enables of one read from t0, through 50 Ohm with 50 ps edges
+.param e=50p
+VPREI prei_s 0 pwl(0 {vdd} {t0+1.25n} {vdd} {t0+1.25n+e} 0)
+VPREO preo_s 0 pwl(0 {vdd} {t0+1.25n} {vdd} {t0+1.25n+e} 0 {t0+3.75n} 0 {t0+3.75n+e} {vdd} {t0+6.25n} {vdd} {t0+6.25n+e} 0)
+VBIASE bias_s 0 pwl(0 {vdd} {t0+3.75n} {vdd} {t0+3.75n+e} 0)
+VCAN can_s 0 pwl(0 0 {t0+1.25n} 0 {t0+1.25n+e} {vdd} {t0+3.75n} {vdd} {t0+3.75n+e} 0)
+VREFR refr_s 0 pwl(0 0 {t0+3.75n} 0 {t0+3.75n+e} {vdd} {t0+6.25n} {vdd} {t0+6.25n+e} 0)
+VREFB refb_s 0 pwl(0 0 {t0+3.75n} 0 {t0+3.75n+e} {vdd} {t0+5n} {vdd} {t0+5n+e} 0)
+VISO iso_s 0 pwl(0 0 {t0+5n} 0 {t0+5n+e} {vdd} {t0+6.25n} {vdd} {t0+6.25n+e} 0)
+VSAE sae_s 0 pwl(0 0 {t0+6.25n} 0 {t0+6.25n+e} {vdd} {t0+10n} {vdd} {t0+10n+e} 0)
+VLATRST latrst_s 0 pwl(0 {vdd} 1n {vdd} {1n+e} 0)
+RPREI prei_s prei 50
+RPREO preo_s preo 50
+RBIASE bias_s biase 50
+RCAN can_s cane 50
+RREFR refr_s refre 50
+RREFB refb_s refbe 50
+RISO iso_s isoe 50
+RSAE sae_s saee 50
+RLATRST latrst_s latrst 50
+XDRV prei preo biase cane refre refbe isoe saee
++ preib preob bias can canb refr refrb refb refbb iso isob sae vdd 0 phase_drv
+
+* 10 kOhm cell models
+.subckt cellmodel SL BL WL VSS r=10k
+RCELL SL MID {r}
+XACC MID WL BL VSS sg13_lv_nmos w=1u l=0.13u
+CBL BL VSS 200f
+.ends
+VSL0 sl0 0 dc {vref_nom}
+XCELL0 sl0 bl0 vdd 0 cellmodel r=10k
+VSL1 sl1 0 dc {vref_nom}
+XCELL1 sl1 bl1 vdd 0 cellmodel r=10k
+VSL2 sl2 0 dc {vref_nom}
+XCELL2 sl2 bl2 vdd 0 cellmodel r=10k
+VSL3 sl3 0 dc {vref_nom}
+XCELL3 sl3 bl3 vdd 0 cellmodel r=10k
+VSL4 sl4 0 dc {vref_nom}
+XCELL4 sl4 bl4 vdd 0 cellmodel r=10k
+VSL5 sl5 0 dc {vref_nom}
+XCELL5 sl5 bl5 vdd 0 cellmodel r=10k
+VSL6 sl6 0 dc {vref_nom}
+XCELL6 sl6 bl6 vdd 0 cellmodel r=10k
+VSL7 sl7 0 dc {vref_nom}
+XCELL7 sl7 bl7 vdd 0 cellmodel r=10k
+
+XARRAY bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vref vbias preib preob bias can canb refr refrb refb refbb
++ iso isob sae latrst dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sa_array
+XLD0 dbuf0 dout0 vddn 0 sg13g2_buf_1
+CLD0 dout0 0 10f
+XLD1 dbuf1 dout1 vddn 0 sg13g2_buf_1
+CLD1 dout1 0 10f
+XLD2 dbuf2 dout2 vddn 0 sg13g2_buf_1
+CLD2 dout2 0 10f
+XLD3 dbuf3 dout3 vddn 0 sg13g2_buf_1
+CLD3 dout3 0 10f
+XLD4 dbuf4 dout4 vddn 0 sg13g2_buf_1
+CLD4 dout4 0 10f
+XLD5 dbuf5 dout5 vddn 0 sg13g2_buf_1
+CLD5 dout5 0 10f
+XLD6 dbuf6 dout6 vddn 0 sg13g2_buf_1
+CLD6 dout6 0 10f
+XLD7 dbuf7 dout7 vddn 0 sg13g2_buf_1
+CLD7 dout7 0 10f
+
+VT0 t0n 0 {t0}
+
+.control
+set num_threads=1
+save vddn t0n vref xarray.vref_far dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ xarray.out0 xarray.out1 xarray.out2 xarray.out3 xarray.out4 xarray.out5 xarray.out6 xarray.out7
++ xarray.outb0 xarray.outb1 xarray.outb2 xarray.outb3 xarray.outb4 xarray.outb5 xarray.outb6 xarray.outb7
+
+* reference seen by the far column, from the operating point; the search state is kept in
+* variables because every tran opens a new plot
+op
+let value = v(xarray.vref_far)
+set vref_dc = "$&value"
+let value = v(vddn)/2
+set vh = "$&value"
+let value = v(t0n) + 3.7n
+set t_c1 = "$&value"
+let value = v(t0n) + 10n
+set t_sample = "$&value"
+set low0 = -0.04
+set high0 = 0.04
+set low1 = -0.04
+set high1 = 0.04
+set low2 = -0.04
+set high2 = 0.04
+set low3 = -0.04
+set high3 = 0.04
+set low4 = -0.04
+set high4 = 0.04
+set low5 = -0.04
+set high5 = 0.04
+set low6 = -0.04
+set high6 = 0.04
+set low7 = -0.04
+set high7 = 0.04
+
+* Successive approximation: the trip point lies between low and high, 2.5 mV apart after five reads
+set round = 0
+repeat 5
+  let level = $vref_dc + ($low0 + $high0)/2
+  alter vsl0 dc = $&level
+  let level = $vref_dc + ($low1 + $high1)/2
+  alter vsl1 dc = $&level
+  let level = $vref_dc + ($low2 + $high2)/2
+  alter vsl2 dc = $&level
+  let level = $vref_dc + ($low3 + $high3)/2
+  alter vsl3 dc = $&level
+  let level = $vref_dc + ($low4 + $high4)/2
+  alter vsl4 dc = $&level
+  let level = $vref_dc + ($low5 + $high5)/2
+  alter vsl5 dc = $&level
+  let level = $vref_dc + ($low6 + $high6)/2
+  alter vsl6 dc = $&level
+  let level = $vref_dc + ($low7 + $high7)/2
+  alter vsl7 dc = $&level
+  tran 10p 13.5n 0 50p
+  if $round = 0
+    meas tran od0 find v(xarray.out0) at=$t_c1
+    meas tran odb0 find v(xarray.outb0) at=$t_c1
+    let value = (od0 - odb0)*1e3
+    set outdiff_c0 = "$&value"
+    meas tran od1 find v(xarray.out1) at=$t_c1
+    meas tran odb1 find v(xarray.outb1) at=$t_c1
+    let value = (od1 - odb1)*1e3
+    set outdiff_c1 = "$&value"
+    meas tran od2 find v(xarray.out2) at=$t_c1
+    meas tran odb2 find v(xarray.outb2) at=$t_c1
+    let value = (od2 - odb2)*1e3
+    set outdiff_c2 = "$&value"
+    meas tran od3 find v(xarray.out3) at=$t_c1
+    meas tran odb3 find v(xarray.outb3) at=$t_c1
+    let value = (od3 - odb3)*1e3
+    set outdiff_c3 = "$&value"
+    meas tran od4 find v(xarray.out4) at=$t_c1
+    meas tran odb4 find v(xarray.outb4) at=$t_c1
+    let value = (od4 - odb4)*1e3
+    set outdiff_c4 = "$&value"
+    meas tran od5 find v(xarray.out5) at=$t_c1
+    meas tran odb5 find v(xarray.outb5) at=$t_c1
+    let value = (od5 - odb5)*1e3
+    set outdiff_c5 = "$&value"
+    meas tran od6 find v(xarray.out6) at=$t_c1
+    meas tran odb6 find v(xarray.outb6) at=$t_c1
+    let value = (od6 - odb6)*1e3
+    set outdiff_c6 = "$&value"
+    meas tran od7 find v(xarray.out7) at=$t_c1
+    meas tran odb7 find v(xarray.outb7) at=$t_c1
+    let value = (od7 - odb7)*1e3
+    set outdiff_c7 = "$&value"
+  end
+  meas tran d0 find v(dout0) at=$t_sample
+  meas tran d1 find v(dout1) at=$t_sample
+  meas tran d2 find v(dout2) at=$t_sample
+  meas tran d3 find v(dout3) at=$t_sample
+  meas tran d4 find v(dout4) at=$t_sample
+  meas tran d5 find v(dout5) at=$t_sample
+  meas tran d6 find v(dout6) at=$t_sample
+  meas tran d7 find v(dout7) at=$t_sample
+  let middle = ($low0 + $high0)/2
+  if d0 > $vh
+    set high0 = "$&middle"
+  else
+    set low0 = "$&middle"
+  end
+  let middle = ($low1 + $high1)/2
+  if d1 > $vh
+    set high1 = "$&middle"
+  else
+    set low1 = "$&middle"
+  end
+  let middle = ($low2 + $high2)/2
+  if d2 > $vh
+    set high2 = "$&middle"
+  else
+    set low2 = "$&middle"
+  end
+  let middle = ($low3 + $high3)/2
+  if d3 > $vh
+    set high3 = "$&middle"
+  else
+    set low3 = "$&middle"
+  end
+  let middle = ($low4 + $high4)/2
+  if d4 > $vh
+    set high4 = "$&middle"
+  else
+    set low4 = "$&middle"
+  end
+  let middle = ($low5 + $high5)/2
+  if d5 > $vh
+    set high5 = "$&middle"
+  else
+    set low5 = "$&middle"
+  end
+  let middle = ($low6 + $high6)/2
+  if d6 > $vh
+    set high6 = "$&middle"
+  else
+    set low6 = "$&middle"
+  end
+  let middle = ($low7 + $high7)/2
+  if d7 > $vh
+    set high7 = "$&middle"
+  else
+    set low7 = "$&middle"
+  end
+  let value = $round + 1
+  set round = "$&value"
+end
+
+* offsets and their mean square; a column pinned at a bound shows 37.5 mV or more
+let os_c0_mv = ($low0 + $high0)/2*1e3
+let os_c1_mv = ($low1 + $high1)/2*1e3
+let os_c2_mv = ($low2 + $high2)/2*1e3
+let os_c3_mv = ($low3 + $high3)/2*1e3
+let os_c4_mv = ($low4 + $high4)/2*1e3
+let os_c5_mv = ($low5 + $high5)/2*1e3
+let os_c6_mv = ($low6 + $high6)/2*1e3
+let os_c7_mv = ($low7 + $high7)/2*1e3
+let os_ms = (os_c0_mv^2 + os_c1_mv^2 + os_c2_mv^2 + os_c3_mv^2 + os_c4_mv^2 + os_c5_mv^2 + os_c6_mv^2 + os_c7_mv^2)/8
+let os_pinned = (abs(os_c0_mv) > 37) + (abs(os_c1_mv) > 37) + (abs(os_c2_mv) > 37) + (abs(os_c3_mv) > 37) + (abs(os_c4_mv) > 37) + (abs(os_c5_mv) > 37) + (abs(os_c6_mv) > 37) + (abs(os_c7_mv) > 37)
+let outdiff_c0_mv = $outdiff_c0
+let outdiff_c1_mv = $outdiff_c1
+let outdiff_c2_mv = $outdiff_c2
+let outdiff_c3_mv = $outdiff_c3
+let outdiff_c4_mv = $outdiff_c4
+let outdiff_c5_mv = $outdiff_c5
+let outdiff_c6_mv = $outdiff_c6
+let outdiff_c7_mv = $outdiff_c7
+print os_ms os_pinned os_c0_mv os_c1_mv os_c2_mv os_c3_mv os_c4_mv os_c5_mv os_c6_mv os_c7_mv
+print outdiff_c0_mv outdiff_c1_mv outdiff_c2_mv outdiff_c3_mv outdiff_c4_mv outdiff_c5_mv outdiff_c6_mv outdiff_c7_mv
+.endc
+.end

@@ -1,0 +1,34 @@
+* r10: twenty back-to-back reads of one pattern, 100 kOhm columns beside 10 kOhm ones
+.param refsel=3 wake=0 dv_mv=60 flips=0 first_extra=0 nreads=20 r_hi=100k drive=0
+.param ripple_mv=0 ripple_hz=400e6 ripple_delay=0 ripple_phase=0
+.param t_rd=1n t_pd_rise=1
+.include macro_rig.inc
+.include ../cells/sa_macro.sp
+.tran 10p {t_stop} {t_read1 - 3n} 100p
+VT1 tr1 0 {t_read1}
+
+.control
+set num_threads=1
+save tr1 vddn xmac.xarray.bls0 xmac.xarray.bls2 xmac.xarray.vref_c0 xmac.xarray.vref_c2 dout0 dout2
+run
+* BLS against VREF just before each isolation opening
+let start = v(tr1)[0]
+let k = 0
+let worst0 = 1
+let worst2 = 1
+repeat 20
+  let when = start + k*10n + 6.2n
+  meas tran b0 find v(xmac.xarray.bls0)-v(xmac.xarray.vref_c0) at=$&when
+  meas tran b2 find v(xmac.xarray.bls2)-v(xmac.xarray.vref_c2) at=$&when
+  let d0 = b0*1e3
+  let d2 = b2*1e3
+  print k d0 d2
+  let worst0 = min(worst0, abs(b0))
+  let worst2 = min(worst2, abs(b2))
+  let k = k + 1
+end
+let bls_signal_10k_mv = worst0*1e3
+let bls_signal_100k_mv = worst2*1e3
+print bls_signal_10k_mv bls_signal_100k_mv
+.endc
+.end

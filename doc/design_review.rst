@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed twice before design work. Each finding below names a failing case, its
+severity, the fix that is now part of the design, and the test or run that covers it. Status says
+whether that test runs today, and where it does not, why.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 25 10
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - After cancel 1 the diode-connected input pair sits in weak inversion at a fraction of a
+       microampere, so a 60 mV 0-read at ss_cold takes several nanoseconds.
+     - high
+     - Thresholds are stored against VBIAS, one ladder unit below VREF, and both sides step to
+       VREF in C2, lifting IN and INB by k x 0.1 V.
+     - Column bench prints the input current at the end of C1 and 100 ps after SAE, and
+       t_sense for 1-reads and 0-reads; the read bench prints t_sense1_ns and t_sense0_ns at
+       every corner.
+     - runs
+   * - R2
+     - With BLS and RFS on VREF during cancellation, the C_SA charge kicks VREF by tens of
+       millivolts.
+     - high
+     - VBIAS takes the C_SA charge (4.7 pF on VBIAS); VREF only sees BLS and RFS step by one
+       ladder unit.
+     - Read bench kick_mv at every corner, and vref_open_err_mv (VREF_FAR at the RFS opening
+       against its cycle mean) beside it.
+     - runs
+   * - R3
+     - A flop or clock gate on the raw CLK draws several microamperes in power-down.
+     - high
+     - A static NAND of CLK and PD at the pin is the only load on raw CLK; the synchroniser sits
+       behind it.
+     - pd bench with CLK running and stopped (row pd_clock, at most 0.5 uA apart);
+       scripts/clk_loads.tcl counts the loads of raw CLK in the synthesised netlist (tcltest).
+     - runs
+   * - R4
+     - The CLK-to-phase delay was not budgeted, so DOUT came after 10 ns.
+     - high
+     - PRE lasts half a period and later phases start on falling edges.
+     - Read bench t_cycle_ns from the CLK pin at every corner, with clk_to_sae_ns beside it.
+     - runs
+   * - R5
+     - OUT and OUTB float down in C1 and regenerate at ff_hot, spoiling the stored thresholds.
+     - high
+     - Latch PMOS sources are switched off and OUT, OUTB equalised during C1.
+     - Offset bench prints OUT - OUTB at the end of C1 for each column (outdiff_cN_mv).
+     - runs
+   * - R6
+     - OUT and OUTB both low in C1 put a plain SR latch in its forbidden state.
+     - medium
+     - The output latch is enabled by SAE only.
+     - Read bench counts DOUT transitions outside SAE (row dout_quiet).
+     - runs
+   * - R7
+     - At ss_cold the pass gates are near threshold at the top of the bitline range.
+     - medium
+     - Pass devices are 0.35 um long, where this kit's threshold is lower; transmission gates on
+       VREF and BL.
+     - Switch bench at ss_cold and fs_cold, refsel 3, BL at 0.61 V (on-resistance and BLS error
+       at the end of C2); ripple_sync at ss_cold.
+     - runs
+   * - R8
+     - About 29 flops clocked at 400 MHz exceed the sequencer's power line.
+     - medium
+     - Registers that are static during reads are clock-gated once READY is high.
+     - Power bench prints p_seq_mw and i_seq_ua, the sequencer's own supply.
+     - runs
+   * - R9
+     - READY as a bare count rises before VREF has settled for small WAKE codes.
+     - medium
+     - Count floor N_MIN = 16 in sa_seq.
+     - Wake bench with WAKE = 0 as project rows wake_floor_settled and wake_floor_read; the
+       sequencer testbench checks WAKE = 0, 1, N_MIN - 1, N_MIN and 63.
+     - runs (the seq_bench row around the model waits for the model)
+   * - R10
+     - Back-to-back reads of a 100 kOhm cell recover little of the BLS charge sharing.
+     - medium
+     - BLS node kept small; every read is judged.
+     - make r10: twenty back-to-back reads, a 100 kOhm column beside a 10 kOhm one at ss_cold.
+     - see the datasheet for the recorded result
+   * - R11
+     - Whole-macro runs and 200 offset runs could take far longer than CI allows.
+     - high
+     - Bitlines start at their levels, four reads a pattern, offset on 10 kOhm cells over five
+       reads.
+     - CI prints each bench's CPU time and the whole CI time; the README records them.
+     - runs
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 25 10
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - A REFSEL change while READY is low lets READY rise with the old code or an unsettled VREF.
+     - high
+     - sa_seq compares the synchronised REFSEL with the code in use at every clock edge outside
+       PD, whether READY is high or low; any difference loads the new code, restarts the count
+       and holds READY low.
+     - Sequencer testbench cases for a change while READY is high and while it is low, and a
+       second change during a restart.
+     - runs in make tests
+   * - 2
+     - The read benches never make DOUT fall, and repeated reads hide a read that does not
+       resolve.
+     - high
+     - The pattern flips after every read and a bench driver moves each bitline while isolation
+       is open, so every DOUT moves both ways.
+     - read, ripple_sync and ripple_37mhz judge every read, both directions.
+     - runs
+   * - 3
+     - The whole-macro benches use the Yosys netlist without clock tree or routing.
+     - medium
+     - The routed netlist with its wire loads will replace it once the flow exists, and the flow
+       will bound CLK-to-phase delay and skew.
+     - seq_route, seq_setup_slack and seq_hold_slack rows.
+     - not built yet (pending)
+   * - 4
+     - The 60 mV budget has no line for supply ripple.
+     - medium
+     - VREF has a second pole (series rppd unit and 2.36 pF) so that 100 mVpp at 37 MHz leaves
+       about 5 mV on VREF.
+     - vref_settle prints ripple_mv; the ripple benches with each bitline moved towards VREF by
+       the offset allowance are still to be added as rows.
+     - partly run
+   * - 5
+     - The wake floor N_MIN is never checked against the real VREF settling.
+     - medium
+     - Wake bench with WAKE = 0, so that N_MIN sets READY.
+     - Rows wake_floor_settled and wake_floor_read at every corner.
+     - runs
