@@ -1,9 +1,10 @@
 # sulcus-senseamp build and sign-off
 SIGNOFF ?= signoff
+export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/senseamp.toml
 export TMPDIR := /tmp
 
-.PHONY: all read test tests signoff lint r10 clean
+.PHONY: all read test tests signoff r10 clean
 
 all: build/sa_seq.sp cells/sa_array.sp
 
@@ -21,8 +22,15 @@ read: all
 # script and logic tests, then the whole sign-off as CI runs it
 test: tests signoff
 
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_MODELS := $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
+
 tests: all
 	tclsh tests/all.tcl
+	iverilog -g2012 -o build/sa_seq_tb.vvp tests/sa_seq_tb.sv rtl/sa_seq.sv $(CELL_MODELS)
+	vvp -n build/sa_seq_tb.vvp
+	iverilog -g2012 -o build/sa_seq_gate_tb.vvp tests/sa_seq_tb.sv build/sa_seq.v $(CELL_MODELS)
+	vvp -n build/sa_seq_gate_tb.vvp
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log

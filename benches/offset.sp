@@ -184,49 +184,49 @@ repeat 5
   meas tran d6 find v(dout6) at=$t_sample
   meas tran d7 find v(dout7) at=$t_sample
   let middle = ($low0 + $high0)/2
-  if d0 > $vh
+  if d0 gt $vh
     set high0 = "$&middle"
   else
     set low0 = "$&middle"
   end
   let middle = ($low1 + $high1)/2
-  if d1 > $vh
+  if d1 gt $vh
     set high1 = "$&middle"
   else
     set low1 = "$&middle"
   end
   let middle = ($low2 + $high2)/2
-  if d2 > $vh
+  if d2 gt $vh
     set high2 = "$&middle"
   else
     set low2 = "$&middle"
   end
   let middle = ($low3 + $high3)/2
-  if d3 > $vh
+  if d3 gt $vh
     set high3 = "$&middle"
   else
     set low3 = "$&middle"
   end
   let middle = ($low4 + $high4)/2
-  if d4 > $vh
+  if d4 gt $vh
     set high4 = "$&middle"
   else
     set low4 = "$&middle"
   end
   let middle = ($low5 + $high5)/2
-  if d5 > $vh
+  if d5 gt $vh
     set high5 = "$&middle"
   else
     set low5 = "$&middle"
   end
   let middle = ($low6 + $high6)/2
-  if d6 > $vh
+  if d6 gt $vh
     set high6 = "$&middle"
   else
     set low6 = "$&middle"
   end
   let middle = ($low7 + $high7)/2
-  if d7 > $vh
+  if d7 gt $vh
     set high7 = "$&middle"
   else
     set low7 = "$&middle"
@@ -245,7 +245,7 @@ let os_c5_mv = ($low5 + $high5)/2*1e3
 let os_c6_mv = ($low6 + $high6)/2*1e3
 let os_c7_mv = ($low7 + $high7)/2*1e3
 let os_ms = (os_c0_mv^2 + os_c1_mv^2 + os_c2_mv^2 + os_c3_mv^2 + os_c4_mv^2 + os_c5_mv^2 + os_c6_mv^2 + os_c7_mv^2)/8
-let os_pinned = (abs(os_c0_mv) > 37) + (abs(os_c1_mv) > 37) + (abs(os_c2_mv) > 37) + (abs(os_c3_mv) > 37) + (abs(os_c4_mv) > 37) + (abs(os_c5_mv) > 37) + (abs(os_c6_mv) > 37) + (abs(os_c7_mv) > 37)
+let os_pinned = (abs(os_c0_mv) gt 37) + (abs(os_c1_mv) gt 37) + (abs(os_c2_mv) gt 37) + (abs(os_c3_mv) gt 37) + (abs(os_c4_mv) gt 37) + (abs(os_c5_mv) gt 37) + (abs(os_c6_mv) gt 37) + (abs(os_c7_mv) gt 37)
 let outdiff_c0_mv = $outdiff_c0
 let outdiff_c1_mv = $outdiff_c1
 let outdiff_c2_mv = $outdiff_c2

@@ -55,7 +55,7 @@ meas tran d4 find v(dout4) at=$&t4
 meas tran d5 find v(dout5) at=$&t4
 meas tran d6 find v(dout6) at=$&t4
 meas tran d7 find v(dout7) at=$&t4
-let dout_high = (d0 > vh) + (d1 > vh) + (d2 > vh) + (d3 > vh) + (d4 > vh) + (d5 > vh) + (d6 > vh) + (d7 > vh)
+let dout_high = (d0 gt vh) + (d1 gt vh) + (d2 gt vh) + (d3 gt vh) + (d4 gt vh) + (d5 gt vh) + (d6 gt vh) + (d7 gt vh)
 print i_pd_ua i_pd_stop_ua i_pd_clk_delta_ua i_seq_pd_ua vref_mv vbias_mv dout_high
 .endc
 .end

@@ -73,23 +73,23 @@ meas tran b2 when v(preob)=$&vh rise=1 from=11.7n to=13n
 meas tran b3 when v(can)=$&vh rise=1 from=11.7n to=13n
 meas tran b4 when v(canb)=$&vh fall=1 from=11.7n to=13n
 let g1 = a3
-if a4 < g1
+if a4 lt g1
   let g1 = a4
 end
 let g1 = g1 - a1
-if a2 > a1
+if a2 gt a1
   let g1 = g1 + a1 - a2
 end
 let g2 = b3
-if b4 < g2
+if b4 lt g2
   let g2 = b4
 end
 let g2 = g2 - b1
-if b2 > b1
+if b2 gt b1
   let g2 = g2 + b1 - b2
 end
 let gap_pre_can_ps = g1*1e12
-if g2 < g1
+if g2 lt g1
   let gap_pre_can_ps = g2*1e12
 end
 
@@ -111,15 +111,15 @@ meas tran c6 when v(refb)=$&vh rise=1 from=4.2n to=5.4n
 meas tran c7 when v(refbb)=$&vh fall=1 from=4.2n to=5.4n
 meas tran c8 when v(preob)=$&vh fall=1 from=4.2n to=5.4n
 let offcan = c1
-if c2 > offcan
+if c2 gt offcan
   let offcan = c2
 end
 let onrefr = c4
-if c5 < onrefr
+if c5 lt onrefr
   let onrefr = c5
 end
 let onrefb = c6
-if c7 < onrefb
+if c7 lt onrefb
   let onrefb = c7
 end
 let gap_can_refb_ps = (onrefb - offcan)*1e12
@@ -139,11 +139,11 @@ meas tran d2 when v(refbb)=$&vh rise=1 from=5.45n to=6.7n
 meas tran d3 when v(iso)=$&vh rise=1 from=5.45n to=6.7n
 meas tran d4 when v(isob)=$&vh fall=1 from=5.45n to=6.7n
 let offrefb = d1
-if d2 > offrefb
+if d2 gt offrefb
   let offrefb = d2
 end
 let oniso = d3
-if d4 < oniso
+if d4 lt oniso
   let oniso = d4
 end
 let gap_refb_iso_ps = (oniso - offrefb)*1e12
@@ -164,21 +164,21 @@ meas tran e5 when v(preob)=$&vh rise=1 from=6.7n to=8.5n
 meas tran e6 when v(sae)=$&vh rise=1 from=6.7n to=8.5n
 meas tran e7 when v(sae_en)=$&vh rise=1 from=6.7n to=8.5n
 let offiso = e1
-if e2 > offiso
+if e2 gt offiso
   let offiso = e2
 end
 let offrefr = e3
-if e4 > offrefr
+if e4 gt offrefr
   let offrefr = e4
 end
 let gap_iso_sae_ps = (e6 - offiso)*1e12
 let gap_refr_sae_ps = (e6 - offrefr)*1e12
 let gap_preo_sae_ps = (e6 - e5)*1e12
 let t_sae_ns = (e6 - e7)*1e9
-if e7 > 0.5
+if e7 gt 0.5
   let t_sae_ns = 1e6
 end
-if e6 < 0
+if e6 lt 0
   let t_sae_ns = 1e6
 end
 
@@ -192,7 +192,7 @@ meas tran f2 when v(preib)=$&vh fall=1 from=10.45n to=11.7n
 meas tran f3 when v(preob)=$&vh fall=1 from=10.45n to=11.7n
 meas tran f4 when v(bias)=$&vh rise=1 from=10.45n to=11.7n
 let onpre = f2
-if f3 < onpre
+if f3 lt onpre
   let onpre = f3
 end
 let gap_sae_pre_ps = (onpre - f1)*1e12
@@ -200,7 +200,7 @@ let gap_sae_bias_ps = (f4 - f1)*1e12
 
 let gap_min_ps = gap_pre_can_ps
 foreach g gap_can_refb_ps gap_can_refr_ps gap_can_preo_ps gap_bias_refb_ps gap_bias_refr_ps gap_bias_preo_ps gap_refb_iso_ps gap_iso_sae_ps gap_refr_sae_ps gap_preo_sae_ps gap_sae_pre_ps gap_sae_bias_ps
-  if $g < gap_min_ps
+  if $g lt gap_min_ps
     let gap_min_ps = $g
   end
 end

@@ -34,10 +34,10 @@ Xdut en park vs0 vs1 vs2 vs3 bs0 bs1 bs2 bs3 vref vbias vdd 0 vref_gen
 
 * Column loads (estimates). VREF: 16 open transmission-gate junctions and 300 um of strap,
 * 100 fF. VBIAS: 16 BLS and RFS nodes of 8 fF and the strap, 190 fF, plus the 16 offset-storage
-* capacitors of 20 fF whose far side (the input gates) is driven by kin below.
+* capacitors of 40 fF whose far side (the input gates) is driven by kin below.
 Cvref vref 0 100f
 Cvbias vbias 0 190f
-Csa vbias kin 320f
+Csa vbias kin 640f
 
 * Four reads from 420 ns. In PRE the input gates are precharged by 0.7 V, and in C1 they fall
 * back to their thresholds with a 0.5 ns time constant. Each PRE also dumps the 16 BLS and RFS
@@ -83,13 +83,13 @@ meas tran t98 when v(vref)=$&lvl98 rise=1
 meas tran tset when v(vref)=$&lvlset cross=last from=20n to=419n
 let t_settle_ns = (tset - 20n)*1e9
 let tau_ns = (t98 - t20)/ln(10)*1e9
-if tset < 20n
+if tset lt 20n
   let t_settle_ns = 1e6
 end
-if t98 < 20n
+if t98 lt 20n
   let tau_ns = 1e6
 end
-if t20 < 20n
+if t20 lt 20n
   let tau_ns = 1e6
 end
 let vref_mv = vfin*1e3
@@ -107,13 +107,13 @@ let d2 = abs(e2 - vbfin)
 let d3 = abs(e3 - vbfin)
 let d4 = abs(e4 - vbfin)
 let vbias_c1_mv = d1
-if d2 > vbias_c1_mv
+if d2 gt vbias_c1_mv
   let vbias_c1_mv = d2
 end
-if d3 > vbias_c1_mv
+if d3 gt vbias_c1_mv
   let vbias_c1_mv = d3
 end
-if d4 > vbias_c1_mv
+if d4 gt vbias_c1_mv
   let vbias_c1_mv = d4
 end
 let vbias_c1_mv = vbias_c1_mv*1e3
@@ -136,7 +136,7 @@ meas tran vmin min v(vref) from=330n to=420n
 let dhi = vmax - vfin
 let dlo = vfin - vmin
 let ripple_mv = dhi
-if dlo > dhi
+if dlo gt dhi
   let ripple_mv = dlo
 end
 let ripple_mv = ripple_mv*1e3

@@ -1,0 +1,183 @@
+vref_kick: VREF at the far column over back-to-back reads after power-down
+
+.param refsel=3
+.param ratio={refsel==3 ? 5/12 : (refsel+1)/12}
+.param vref_nom={vdd*ratio}
+.param dv=60m
+.param ten=5n tsel=7.5n t0=172.5n nreads=4
+.param e=50p
+
+VSUP vsup 0 {vdd}
+RSUP vsup vsup_l 1
+LSUP vsup_l vdd 1n
+
+* Ladder enable and tap select as the sequencer gives them after PD falls, and the first
+* read 167.5 ns after EN, as in a read straight after wake-up with WAKE = 0
+.param v0={vdd*(refsel==0)} v1={vdd*(refsel==1)} v2={vdd*(refsel==2)} v3={vdd*(refsel==3)}
+VEN en_s 0 pwl(0 0 {ten} 0 {ten+e} {vdd})
+REN en_s en 50
+VPARK park_s 0 pwl(0 {vdd} {ten} {vdd} {ten+e} 0)
+RPARK park_s park 50
+VVSEL0 vsel0_s 0 pwl(0 0 {tsel} 0 {tsel+e} {v0})
+VVSEL1 vsel1_s 0 pwl(0 0 {tsel} 0 {tsel+e} {v1})
+VVSEL2 vsel2_s 0 pwl(0 0 {tsel} 0 {tsel+e} {v2})
+VVSEL3 vsel3_s 0 pwl(0 0 {tsel} 0 {tsel+e} {v3})
+RVSEL0 vsel0_s vsel0 50
+RVSEL1 vsel1_s vsel1 50
+RVSEL2 vsel2_s vsel2 50
+RVSEL3 vsel3_s vsel3 50
+XREF en park vsel0 vsel1 vsel2 vsel3 vsel0 vsel1 vsel2 vsel3 vref_d vbias_d vdd 0 vref_gen
+
+* straps from the ladder to column 0 as in the macro (estimated), with current probes
+RWREF vref_d vref_s 1
+CWREF vref_s 0 8f
+VIREF vref_s vref 0
+RWBIAS vbias_d vbias_s 1
+CWBIAS vbias_s 0 8f
+VIBIAS vbias_s vbias 0
+
+* Phase enables, a read every 10 ns from t0. The idle state before t0 equals PRE, so each
+* enable is a plain pulse train; PREO_EN is the sum of its PRE and C2 trains.
+VPREI prei_s 0 pulse({vdd} 0 {t0+1.25n} {e} {e} {8.75n-e} 10n)
+VPREOA preo_a 0 pulse({vdd} 0 {t0+1.25n} {e} {e} {8.75n-e} 10n)
+VPREOB preo_s preo_a pulse(0 {vdd} {t0+3.75n} {e} {e} {2.5n-e} 10n)
+VBIASE bias_s 0 pulse({vdd} 0 {t0+3.75n} {e} {e} {6.25n-e} 10n)
+VCAN can_s 0 pulse(0 {vdd} {t0+1.25n} {e} {e} {2.5n-e} 10n)
+VREFR refr_s 0 pulse(0 {vdd} {t0+3.75n} {e} {e} {2.5n-e} 10n)
+VREFB refb_s 0 pulse(0 {vdd} {t0+3.75n} {e} {e} {1.25n-e} 10n)
+VISO iso_s 0 pulse(0 {vdd} {t0+5n} {e} {e} {1.25n-e} 10n)
+VSAE sae_s 0 pulse(0 {vdd} {t0+6.25n} {e} {e} {3.75n-e} 10n)
+VLATRST latrst_s 0 pwl(0 {vdd} 1n {vdd} {1n+e} 0)
+RPREI prei_s prei 50
+RPREO preo_s preo 50
+RBIASE bias_s biase 50
+RCAN can_s cane 50
+RREFR refr_s refre 50
+RREFB refb_s refbe 50
+RISO iso_s isoe 50
+RSAE sae_s saee 50
+RLATRST latrst_s latrst 50
+XDRV prei preo biase cane refre refbe isoe saee
++ preib preob bias can canb refr refrb refb refbb iso isob sae vdd 0 phase_drv
+
+* cells of 10k, 10k, 100k, 100k, alternately 60 mV above and below VREF
+.subckt cellmodel SL BL WL VSS r=10k
+RCELL SL MID {r}
+XACC MID WL BL VSS sg13_lv_nmos w=1u l=0.13u
+CBL BL VSS 200f
+.ends
+VSLH slh 0 {vref_nom+dv}
+VSLL sll 0 {vref_nom-dv}
+XCELL0 slh bl0 vdd 0 cellmodel r=10k
+XCELL1 sll bl1 vdd 0 cellmodel r=10k
+XCELL2 slh bl2 vdd 0 cellmodel r=100k
+XCELL3 sll bl3 vdd 0 cellmodel r=100k
+XCELL4 slh bl4 vdd 0 cellmodel r=10k
+XCELL5 sll bl5 vdd 0 cellmodel r=10k
+XCELL6 slh bl6 vdd 0 cellmodel r=100k
+XCELL7 sll bl7 vdd 0 cellmodel r=100k
+
+XARRAY bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vref vbias preib preob bias can canb refr refrb refb refbb
++ iso isob sae latrst dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sa_array
+
+* DOUT loads, estimated
+CLD0 dout0 0 12f
+CLD1 dout1 0 12f
+CLD2 dout2 0 12f
+CLD3 dout3 0 12f
+CLD4 dout4 0 12f
+CLD5 dout5 0 12f
+CLD6 dout6 0 12f
+CLD7 dout7 0 12f
+
+VT0 t0n 0 {t0}
+VNREADS nreadsn 0 {nreads}
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save t0n nreadsn vref vbias xarray.vref_far viref#branch vibias#branch
++ xref.t5
+
+* read times from the operating point of the parked state
+op
+let value = v(t0n)
+set start = "$&value"
+let value = v(nreadsn)
+set reads = "$&value"
+let value = v(t0n) + v(nreadsn)*10n
+set stop = "$&value"
+
+tran 10p $stop 0 50p
+let vref_idle = 0
+meas tran vref_idle find v(xarray.vref_far) at=$start
+let step = v(xarray.vref_far) - v(vbias)
+
+* Each read: time-weighted mean of VREF_FAR over its 10 ns, largest deviation from that mean,
+* the deviation at the RFS opening (t0 + 6.25 ns), and the step VREF_FAR - VBIAS that BLS and
+* RFS take when C2A begins (t0 + 3.75 ns)
+let kick = 0
+let open_err = 0
+let open_abs = 0
+let mean_last = 0
+let step_min = 1
+let read = 0
+repeat $reads
+  let value = $start + read*10n
+  set from = "$&value"
+  let value = $start + read*10n + 10n
+  set to = "$&value"
+  let value = $start + read*10n + 6.25n
+  set opening = "$&value"
+  let value = $start + read*10n + 3.75n
+  set closing = "$&value"
+  let mean = -1
+  let high = -1
+  let low = 1e3
+  let at_open = -1
+  meas tran mean avg v(xarray.vref_far) from=$from to=$to
+  meas tran high max v(xarray.vref_far) from=$from to=$to
+  meas tran low min v(xarray.vref_far) from=$from to=$to
+  meas tran at_open find v(xarray.vref_far) at=$opening
+  let step_c2a = 1
+  meas tran step_c2a find step at=$closing
+  if step_c2a lt step_min
+    let step_min = step_c2a
+  end
+  let peak = high - mean
+  if mean - low gt peak
+    let peak = mean - low
+  end
+  if mean lt 0
+    let peak = 1
+  end
+  if peak gt kick
+    let kick = peak
+  end
+  let dev = at_open - mean
+  if abs(dev) gt open_abs
+    let open_abs = abs(dev)
+    let open_err = dev
+  end
+  let mean_last = mean
+  let read = read + 1
+end
+let kick_mv = kick*1e3
+let vref_open_err_mv = open_err*1e3
+let vref_droop_mv = (vref_idle - mean_last)*1e3
+let step_min_mv = step_min*1e3
+
+* VBIAS excursion over the reads, and its level at the first read
+let vbias_high = -1
+let vbias_low = 1e3
+meas tran vbias_high max v(vbias) from=$start to=$stop
+meas tran vbias_low min v(vbias) from=$start to=$stop
+let vbias_swing_mv = (vbias_high - vbias_low)*1e3
+let vbias_start = -1
+meas tran vbias_start find v(vbias) at=$start
+
+print kick_mv vref_open_err_mv vref_droop_mv step_min_mv vbias_swing_mv vbias_start
+wrdata vref_kick.dat v(xarray.vref_far) v(vref) v(vbias) i(viref) i(vibias) v(xref.t5)
+.endc
+
+.end
