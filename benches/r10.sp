@@ -5,26 +5,32 @@
 .include macro_rig.inc
 .include ../cells/sa_macro.sp
 .tran 10p {t_stop} {t_read1 - 3n} 100p
-VT1 tr1 0 {t_read1}
 
 .control
 set num_threads=1
-save tr1 vddn xmac.xarray.bls0 xmac.xarray.bls2 xmac.xarray.vref_c0 xmac.xarray.vref_c2 dout0 dout2
+save vddn xmac.iso xmac.xarray.bls0 xmac.xarray.bls2 xmac.xarray.vref_c0 xmac.xarray.vref_c2 dout0 dout2
 run
-* BLS against VREF just before each isolation opening
-let start = v(tr1)[0]
-let k = 0
+* BLS against VREF 20 ps before each isolation opening
+let vh = v(vddn)[0]/2
+let gap0 = v(xmac.xarray.bls0) - v(xmac.xarray.vref_c0)
+let gap2 = v(xmac.xarray.bls2) - v(xmac.xarray.vref_c2)
+let k = 1
 let worst0 = 1
 let worst2 = 1
 repeat 20
-  let when = start + k*10n + 6.2n
-  meas tran b0 find v(xmac.xarray.bls0)-v(xmac.xarray.vref_c0) at=$&when
-  meas tran b2 find v(xmac.xarray.bls2)-v(xmac.xarray.vref_c2) at=$&when
+  meas tran t_open when v(xmac.iso)=$&vh fall=$&k
+  let when = t_open - 20p
+  meas tran b0 find gap0 at=$&when
+  meas tran b2 find gap2 at=$&when
   let d0 = b0*1e3
   let d2 = b2*1e3
   print k d0 d2
-  let worst0 = min(worst0, abs(b0))
-  let worst2 = min(worst2, abs(b2))
+  if abs(b0) lt worst0
+    let worst0 = abs(b0)
+  end
+  if abs(b2) lt worst2
+    let worst2 = abs(b2)
+  end
   let k = k + 1
 end
 let bls_signal_10k_mv = worst0*1e3

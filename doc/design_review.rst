@@ -32,10 +32,11 @@ First review
      - With BLS and RFS on VREF during cancellation, the C_SA charge kicks VREF by tens of
        millivolts.
      - high
-     - VBIAS takes the C_SA charge (4.7 pF on VBIAS); VREF only sees BLS and RFS step by one
-       ladder unit.
+     - VBIAS takes the C_SA charge, on its own rppd string with 7.1 pF, so that the charge cannot
+       move VREF's taps; VREF has 8.3 pF. The first macro run showed that a shared ladder let the
+       VBIAS charge through (see the design failures).
      - Read bench kick_mv at every corner, and vref_open_err_mv (VREF_FAR at the RFS opening
-       against its cycle mean) beside it.
+       against its cycle mean) beside it; vref_kick bench (array, drivers and ladder) at every tap.
      - runs
    * - R3
      - A flop or clock gate on the raw CLK draws several microamperes in power-down.
@@ -89,7 +90,8 @@ First review
      - medium
      - BLS node kept small; every read is judged.
      - make r10: twenty back-to-back reads, a 100 kOhm column beside a 10 kOhm one at ss_cold.
-     - see the datasheet for the recorded result
+     - run once: the two columns stayed within 0.2 mV of each other over all twenty reads (the
+       README gives the figures)
    * - R11
      - Whole-macro runs and 200 offset runs could take far longer than CI allows.
      - high
@@ -138,11 +140,12 @@ Second review
    * - 4
      - The 60 mV budget has no line for supply ripple.
      - medium
-     - VREF has a second pole (series rppd unit and 2.36 pF) so that 100 mVpp at 37 MHz leaves
-       about 5 mV on VREF.
-     - vref_settle prints ripple_mv; the ripple benches with each bitline moved towards VREF by
-       the offset allowance are still to be added as rows.
-     - partly run
+     - VREF's decoupling is 8.3 pF on a 2.3 kOhm tap, so that 100 mVpp at 37 MHz leaves about
+       5 mV on VREF, inside the wake floor.
+     - Row vref_ripple (vref_settle.ripple_mv at most 6 mV, every corner); rows
+       ripple_sync_margin and ripple_37mhz_margin run both ripple benches at ss_cold with each
+       bitline 15 mV from VREF, the 60 mV less the 45 mV offset allowance.
+     - runs
    * - 5
      - The wake floor N_MIN is never checked against the real VREF settling.
      - medium

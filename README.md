@@ -27,14 +27,73 @@ Techniques" (Ishdorj, Kim, Ahn and Na, IEEE Transactions on Circuits and Systems
 
 ## Results
 
-All figures are from ngspice runs of the schematic netlists (no layout has been extracted yet), made
-by `signoff sim signoff/senseamp.toml BENCH --corner CORNER` on the sources of this commit. The
-sequencer is simulated as its Yosys netlist of sg13g2 cells at transistor level. "Limit" is the
-specification's.
+Every figure below comes from one run, `signoff run signoff/senseamp.toml` inside `.ci/run` on a
+clean clone of commit 32b4fad (circuits and benches are unchanged since), on the schematic netlists
+with estimated wire loads, since no layout has been extracted yet. The sequencer is simulated as its
+Yosys netlist of sg13g2 cells at transistor level. Each row is the worst over the corners tt,
+ss_cold, ff_hot, sf_hot and fs_cold and the taps it names; offset rows are the mean of 10 fixed-seed
+mismatch samples. Limits are the specification's; the last eleven rows are the project's own.
 
-RESULTS_TABLE
+| Figure | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Whole macro reads a written pattern at typical | at most 0 bits | 0 bits | tt refsel=0 | met, schematic |
+| Every read of a written pattern on all columns correct at 60 mV bitline-to-VREF | at most 0 bits | 0 bits | tt refsel=0 | met, schematic |
+| Latch resolves after SAE at 60 mV | at most 1.5 ns | 0.36321 ns | ss_cold refsel=0 | met, schematic |
+| Read sequence, cycle's clock edge to DOUT valid | at most 10 ns | 8.3547 ns | ss_cold refsel=0 | met, schematic |
+| Offset sigma squared after cancellation, all columns, no trim: at most (12 mV)^2 | at most 144 mV^2 | 18.906 mV^2 | ff_hot refsel=2, mean of 10 samples | met, schematic (sigma 4.3 mV) |
+| Stretch: offset sigma squared at most (8 mV)^2 | at most 64 mV^2 | 18.906 mV^2 | ff_hot refsel=2, mean of 10 samples | met, schematic (stretch) |
+| Reads at 60 mV with 100 mVpp VDD ripple synchronous with CLK | at most 0 bits | 0 bits | tt refsel=3 | met, schematic |
+| Reads at 60 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 0 bits | tt refsel=3 | met, schematic |
+| Peak kickback on VREF at the farthest column | at most 10 mV | 4.169 mV | ff_hot refsel=3 | met, schematic |
+| First read after PD falls complete | at most 400 ns | 215.47 ns | ss_cold refsel=3 | met, schematic |
+| First read after PD falls correct | at most 0 bits | 0 bits | tt refsel=3 | met, schematic |
+| READY rises only after VREF has settled (within 2 mV) | at most 2 mV | 0.5103 mV | sf_hot refsel=3 | met, schematic |
+| Power-down current at 105 C | at most 5 uA | 3.7175 uA | ff_hot temp=105 | met, schematic |
+| VREF parked at ground while PD is high | at most 5 mV | 2.805 mV | ss_cold temp=105 | met, schematic |
+| DOUT held at 0 while PD is high | at most 0 bits | 0 bits | tt temp=105 | met, schematic |
+| Active power, all columns reading 10 kOhm cells at the 0.2 V tap | at most 1.1 mW | 0.81133 mW | tt refsel=1 | met, schematic |
+| DOUT transitions outside SAE | at most 0 transitions | 0 transitions | tt refsel=0 | met, schematic |
+| Power-down current with CLK running, less that with CLK stopped | at most 0.5 uA | 0.13486 uA | ff_hot temp=105 | met, schematic |
+| VREF error at READY with WAKE = 0, so that N_MIN sets READY | at most 2 mV | 0.5161 mV | sf_hot refsel=3 wake=0 | met, schematic |
+| First read after PD falls with WAKE = 0 | at most 0 bits | 0 bits | tt refsel=3 wake=0 | met, schematic |
+| Input-device current 100 ps after SAE, column bench | at least 5 uA | 9.6194 uA | ss_cold refsel=0 | met, schematic |
+| BLS against a 0.61 V bitline at the end of C2, refsel 3 | at most 5 mV | 1.9439 mV | ss_cold | met, schematic |
+| Smallest break-before-make gap of the phase lines | at least 100 ps | 115.63 ps | fs_cold | met, schematic |
+| EN to VREF within 2 mV at the 5/12 tap | at most 150 ns | 135.7 ns | ss_cold | met, schematic |
+| Peak VREF deviation with 100 mVpp at 37 MHz on VDD, 5/12 tap | at most 6 mV | 5.2157 mV | ff_hot | met, schematic |
+| Reads at 15 mV with 100 mVpp VDD ripple synchronous with CLK | at most 0 bits | 4 bits | ss_cold dv_mv=15 refsel=3 | missed, schematic (pending) |
+| Reads at 15 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 0 bits | ss_cold dv_mv=15 refsel=3 | met, schematic |
 
-Open rows, with their best figure and reason, are listed in `signoff/pending`, which CI prints.
+Open rows, with their best figure and reason, are listed in `signoff/pending`, which CI prints. The
+model, the sequencer's flow and reset test, and the array layout are not built yet, so their rows
+are not measured.
+
+Other figures of the same run: active power 0.81 mW at tt, of which the sequencer takes 0.29 mW
+(239 uA); power-down current 3.7 uA at ff_hot and 105 C, of which the sequencer leaks 1.9 uA; the
+CLK-to-SAE delay is 0.73 to 1.44 ns over the corners; at ss_cold, refsel 0, a 1-read resolves in
+0.27 ns and a 0-read in 0.36 ns after SAE.
+
+The CPU time of that run, from `scripts/run_times.tcl`, is below. The whole CI took 66 minutes on
+8 cores. Every whole-macro run spends about 170 ns of its simulated time waking up, because the
+wake floor of 16 counts applies to every bench, and the transistor-level sequencer costs about
+2.5 s a nanosecond at tt.
+
+| Bench | Runs | CPU time (s) | Longest run (s) |
+|---|---|---|---|
+| offset | 200 | 6941 | 67 |
+| read | 10 | 5609 | 643 |
+| wake | 10 | 5120 | 675 |
+| ripple_37mhz | 6 | 4239 | 798 |
+| ripple_sync | 6 | 3570 | 667 |
+| pd | 5 | 3032 | 702 |
+| power | 1 | 506 | 506 |
+| column, switch, phase_gap, vref_settle | 25 | 175 | 16 |
+
+`make r10` (twenty back-to-back reads at ss_cold, refsel 3, no bench driver) gave BLS - VREF
+20 ps before each isolation opening between -81.5 and -77.2 mV on both the 100 kOhm column and the
+10 kOhm column beside it, within 0.2 mV of each other, for a bitline 60 mV below VREF. No loss
+from read to read was seen on the 100 kOhm cell. That BLS sits about 17 mV beyond its bitline is
+not understood yet and is listed in `signoff/pending`.
 
 ## Pins
 
