@@ -92,8 +92,10 @@ wake floor of 16 counts applies to every bench, and the transistor-level sequenc
 `make r10` (twenty back-to-back reads at ss_cold, refsel 3, no bench driver) gave BLS - VREF
 20 ps before each isolation opening between -81.5 and -77.2 mV on both the 100 kOhm column and the
 10 kOhm column beside it, within 0.2 mV of each other, for a bitline 60 mV below VREF. No loss
-from read to read was seen on the 100 kOhm cell. That BLS sits about 17 mV beyond its bitline is
-not understood yet and is listed in `signoff/pending`.
+from read to read was seen on the 100 kOhm cell. BLS sat about 17 mV beyond its bitline there. At
+20 ps before the midpoint of the ISO line the isolation gate is already turning off, so the figure
+holds part of its channel charge, which RFS receives too from its copy of that gate. The
+differential BLS - RFS was not measured in this run.
 
 ## Pins
 

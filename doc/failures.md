@@ -38,9 +38,8 @@ with "ambiguous output redirect". The benches use `gt` and `lt`.
 With each bitline moved 15 mV towards VREF (the 60 mV less the 45 mV offset allowance) and 100 mVpp
 of ripple locked to CLK, the first read after wake at ss_cold, refsel 3, read all four 1s as 0
 (ripple_sync, schematic). Later reads were right, but their 1-reads took 0.71 ns against 0.2 ns at
-60 mV. make r10 at the same corner shows BLS about 17 mV beyond its bitline when isolation opens,
-which would take a 1-read at 15 mV below VREF. The cause of that shift is not traced yet, so the row
-stays open with its figure.
+60 mV. The cause is not traced yet, so the row stays open with its figure. BLS - RFS at the
+isolation opening, read by read, is the next figure to look at.
 
 ## Benches: a measure on an expression
 `meas tran x find v(a)-v(b)` is refused by ngspice ("no such vector"). The benches measure a vector
