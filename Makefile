@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/senseamp.toml
 export TMPDIR := /tmp
 
-.PHONY: all read test tests signoff r10 clean
+.PHONY: all read test tests rules signoff r10 clean
 
 all: build/sa_seq.sp cells/sa_array.sp
 
@@ -19,8 +19,8 @@ cells/sa_array.sp: scripts/gen_sa_array.tcl
 read: all
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
-# script and logic tests, then the whole sign-off as CI runs it
-test: tests signoff
+# script and logic tests, the own layout rules, then the whole sign-off as CI runs it
+test: tests rules signoff
 
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELL_MODELS := $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
@@ -32,9 +32,22 @@ tests: all
 	iverilog -g2012 -o build/sa_seq_gate_tb.vvp tests/sa_seq_tb.sv build/sa_seq.v $(CELL_MODELS)
 	vvp -n build/sa_seq_gate_tb.vvp
 
-signoff: all
+# every configuration in signoff/, each judged by its last line
+signoff: all layout
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
+	$(SIGNOFF) run signoff/sa_array.toml | tee build/sa_array_signoff.log
 	@tail -n 1 build/signoff.log | grep -q -e '^SIGNOFF PASS' -e '^SIGNOFF OPEN'
+	@tail -n 1 build/sa_array_signoff.log | grep -q -e '^SIGNOFF PASS' -e '^SIGNOFF OPEN'
+
+# the project's own LU.b and wide-metal spacing checks on the flattened array
+rules: build/layout/sa_array_flat.mag
+	status=0; \
+	tclsh scripts/rule_lub.tcl $< || status=1; \
+	tclsh scripts/rule_wide_space.tcl $< || status=1; \
+	exit $$status
+
+build/layout/sa_array_flat.mag: build/layout/sa_array.mag layout/flatten.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/flatten.tcl sa_array < /dev/null
 
 # twenty back-to-back reads of a 100 kOhm column beside a 10 kOhm one at ss_cold
 r10: all
@@ -42,3 +55,6 @@ r10: all
 
 clean:
 	rm -rf build
+
+include layout/Makefile.inc
+include corners/Makefile.inc

@@ -119,7 +119,8 @@ let i_in_sae_ua = i_sae / 2 * 1e6
 let outdiff_c1_mv = od_c1 * 1000
 let dout1 = da gt ($vddv / 2)
 let dout0 = db gt ($vddv / 2)
-print t_sense1_ns t_sense0_ns i_in_c1_ua i_in_sae_ua dout1 dout0 outdiff_c1_mv
+let errors = (1 - dout1) + dout0
+print t_sense1_ns t_sense0_ns i_in_c1_ua i_in_sae_ua dout1 dout0 errors outdiff_c1_mv
 
 * offset of each column by bisection of its SL, read at the end of SAE
 * Seven reads over +-50 mV leave 0.8 mV of resolution.

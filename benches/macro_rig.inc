@@ -56,12 +56,7 @@ RREFSEL0 refsel0_s refsel0 50
 VREFSEL1 refsel1_s 0 {vdd*floor(refsel/2)}
 RREFSEL1 refsel1_s refsel1 50
 
-* bitline cell model: source line level, cell resistance, access device, 200 fF bitline
-.subckt cellmodel SL BL WL VSS r=10k
-RCELL SL MID {r}
-XACC MID WL BL VSS sg13_lv_nmos w=1u l=0.13u
-CBL BL VSS 200f
-.ends
+.include cellmodel.inc
 
 * Source-line levels. A column's sign flips after each read, so every DOUT moves both ways; the
 * driver switch then pulls the bitline to its new level while isolation is open.

@@ -2,7 +2,7 @@
 .param refsel=0
 .param ratio={refsel==3 ? 5/12 : (refsel+1)/12}
 .param vref_nom={vdd*ratio}
-.param t0=2.5n
+.param t0=0
 .param tclk=2.5n
 
 VSUP vsup 0 {vdd}
@@ -10,45 +10,24 @@ RSUP vsup vsup_l 1
 LSUP vsup_l vdd 1n
 VVDDN vddn 0 {vdd}
 
-* ladder controls, static
+* ladder controls, static, boost off
 VEN en_s 0 {vdd}
 REN en_s en 50
 VPARK park 0 0
+VBOOST boost 0 0
 VVSEL0 vsel0 0 {vdd*(refsel==0)}
 VVSEL1 vsel1 0 {vdd*(refsel==1)}
 VVSEL2 vsel2 0 {vdd*(refsel==2)}
 VVSEL3 vsel3 0 {vdd*(refsel==3)}
-XREF en park vsel0 vsel1 vsel2 vsel3 vsel0 vsel1 vsel2 vsel3 vref vbias vdd 0 vref_gen
+XREF en boost park vsel0 vsel1 vsel2 vsel3 vsel0 vsel1 vsel2 vsel3 vref vbias vdd 0 vref_gen
 
-* phase enables of one read from t0, through 50 Ohm with 50 ps edges
+* One read from t0. The operating point is the idle state, which equals PRE, so the read
+* needs no lead-in.
 .param e=50p
-VPREI prei_s 0 pwl(0 {vdd} {t0+1.25n} {vdd} {t0+1.25n+e} 0)
-VPREO preo_s 0 pwl(0 {vdd} {t0+1.25n} {vdd} {t0+1.25n+e} 0 {t0+3.75n} 0 {t0+3.75n+e} {vdd} {t0+6.25n} {vdd} {t0+6.25n+e} 0)
-VBIASE bias_s 0 pwl(0 {vdd} {t0+3.75n} {vdd} {t0+3.75n+e} 0)
-VCAN can_s 0 pwl(0 0 {t0+1.25n} 0 {t0+1.25n+e} {vdd} {t0+3.75n} {vdd} {t0+3.75n+e} 0)
-VREFR refr_s 0 pwl(0 0 {t0+3.75n} 0 {t0+3.75n+e} {vdd} {t0+6.25n} {vdd} {t0+6.25n+e} 0)
-VREFB refb_s 0 pwl(0 0 {t0+3.75n} 0 {t0+3.75n+e} {vdd} {t0+5n} {vdd} {t0+5n+e} 0)
-VISO iso_s 0 pwl(0 0 {t0+5n} 0 {t0+5n+e} {vdd} {t0+6.25n} {vdd} {t0+6.25n+e} 0)
-VSAE sae_s 0 pwl(0 0 {t0+6.25n} 0 {t0+6.25n+e} {vdd} {t0+10n} {vdd} {t0+10n+e} 0)
-VLATRST latrst_s 0 pwl(0 {vdd} 1n {vdd} {1n+e} 0)
-RPREI prei_s prei 50
-RPREO preo_s preo 50
-RBIASE bias_s biase 50
-RCAN can_s cane 50
-RREFR refr_s refre 50
-RREFB refb_s refbe 50
-RISO iso_s isoe 50
-RSAE sae_s saee 50
-RLATRST latrst_s latrst 50
-XDRV prei preo biase cane refre refbe isoe saee
-+ preib preob bias can canb refr refrb refb refbb iso isob sae vdd 0 phase_drv
+.include source_phases.inc
 
 * 10 kOhm cell models
-.subckt cellmodel SL BL WL VSS r=10k
-RCELL SL MID {r}
-XACC MID WL BL VSS sg13_lv_nmos w=1u l=0.13u
-CBL BL VSS 200f
-.ends
+.include cellmodel.inc
 VSL0 sl0 0 dc {vref_nom}
 XCELL0 sl0 bl0 vdd 0 cellmodel r=10k
 VSL1 sl1 0 dc {vref_nom}
@@ -89,20 +68,20 @@ VT0 t0n 0 {t0}
 
 .control
 set num_threads=1
-save vddn t0n vref xarray.vref_far dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
+save vddn t0n vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + xarray.out0 xarray.out1 xarray.out2 xarray.out3 xarray.out4 xarray.out5 xarray.out6 xarray.out7
 + xarray.outb0 xarray.outb1 xarray.outb2 xarray.outb3 xarray.outb4 xarray.outb5 xarray.outb6 xarray.outb7
 
 * reference seen by the far column, from the operating point; the search state is kept in
 * variables because every tran opens a new plot
 op
-let value = v(xarray.vref_far)
+let value = v(vref)
 set vref_dc = "$&value"
 let value = v(vddn)/2
 set vh = "$&value"
 let value = v(t0n) + 3.7n
 set t_c1 = "$&value"
-let value = v(t0n) + 10n
+let value = v(t0n) + 9n
 set t_sample = "$&value"
 set low0 = -0.04
 set high0 = 0.04
@@ -140,7 +119,7 @@ repeat 5
   alter vsl6 dc = $&level
   let level = $vref_dc + ($low7 + $high7)/2
   alter vsl7 dc = $&level
-  tran 10p 13.5n 0 50p
+  tran 10p 9.05n 0 50p
   if $round = 0
     meas tran od0 find v(xarray.out0) at=$t_c1
     meas tran odb0 find v(xarray.outb0) at=$t_c1

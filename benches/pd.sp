@@ -1,13 +1,13 @@
-* pd: after two reads PD rises with CLK running, then CLK stops; supply current in each state
-.param refsel=1 wake=0 dv_mv=60 flips=1 first_extra=0 nreads=2 r_hi=100k drive=1
+* pd: after one read PD rises with CLK running, then CLK stops; supply current in each state
+.param refsel=1 wake=0 dv_mv=60 flips=1 first_extra=0 nreads=1 r_hi=100k drive=1
 .param ripple_mv=0 ripple_hz=400e6 ripple_delay=0 ripple_phase=0
 .param t_rd=1n
-.param t_pd_rise={t_read3 + 1n}
+.param t_pd_rise={t_read2 + 1n}
 .param t_run_from={t_pd_rise + 20n}
-.param t_run_to={t_run_from + 20*tclk}
+.param t_run_to={t_run_from + 8*tclk}
 .param t_clk_stop={t_run_to + 1.25n}
 .param t_stop_from={t_clk_stop + 10n}
-.param t_stop_to={t_stop_from + 20*tclk}
+.param t_stop_to={t_stop_from + 8*tclk}
 .include macro_rig.inc
 .include ../cells/sa_macro.sp
 .tran 10p {t_stop_to + 0.1n} 0 200p
@@ -25,7 +25,7 @@ VWIN4 win4 0 {t_stop_to}
 
 .control
 set num_threads=1
-save vddn win1 win2 win3 win4 vsup#branch vdd xmac.vdd_seq xmac.xarray.vref_far xmac.vbias
+save vddn win1 win2 win3 win4 vsup#branch vdd xmac.vdd_seq xmac.vref xmac.vbias
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 run
 let t1 = v(win1)[0]
@@ -36,8 +36,8 @@ meas tran i_run avg vsup#branch from=$&t1 to=$&t2
 meas tran i_stop avg vsup#branch from=$&t3 to=$&t4
 let iseq = (v(vdd) - v(xmac.vdd_seq))/0.5
 meas tran i_seq_run avg iseq from=$&t1 to=$&t2
-meas tran vref_max max v(xmac.xarray.vref_far) from=$&t1 to=$&t4
-meas tran vref_min min v(xmac.xarray.vref_far) from=$&t1 to=$&t4
+meas tran vref_max max v(xmac.vref) from=$&t1 to=$&t4
+meas tran vref_min min v(xmac.vref) from=$&t1 to=$&t4
 meas tran vbias_max max v(xmac.vbias) from=$&t1 to=$&t4
 let i_pd_ua = -i_run*1e6
 let i_pd_stop_ua = -i_stop*1e6

@@ -8,12 +8,12 @@
 
 .control
 set num_threads=1
-save vddn xmac.iso xmac.xarray.bls0 xmac.xarray.bls2 xmac.xarray.vref_c0 xmac.xarray.vref_c2 dout0 dout2
+save vddn xmac.iso xmac.xarray.bls0 xmac.xarray.bls2 xmac.vref dout0 dout2
 run
 * BLS against VREF 20 ps before each isolation opening
 let vh = v(vddn)[0]/2
-let gap0 = v(xmac.xarray.bls0) - v(xmac.xarray.vref_c0)
-let gap2 = v(xmac.xarray.bls2) - v(xmac.xarray.vref_c2)
+let gap0 = v(xmac.xarray.bls0) - v(xmac.vref)
+let gap2 = v(xmac.xarray.bls2) - v(xmac.vref)
 let k = 1
 let worst0 = 1
 let worst2 = 1

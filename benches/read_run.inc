@@ -1,53 +1,23 @@
-* Read-bench run: saves the pins and array nodes that the read figures use
-.tran 10p {t_stop} {t_read1 - 3n} 50p
+* Read-bench run: the read figures, and the charge the last read takes from VREF
+.tran 10p {t_stop} {t_read1 - 6n} 50p
+
+* The reads start one period ahead of t_read1, on the edge after READY, so the data begin
+* 3.5 ns before the first read for VREF's idle level.
+VLAST tlast 0 {t_read1 + (nreads - 1)*4*tclk - tclk}
 
 .control
 set num_threads=1
-save clk sl0 sl1 refn vddn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ xmac.sae xmac.xarray.vref_far
-+ xmac.xarray.out0 xmac.xarray.out1 xmac.xarray.out2 xmac.xarray.out3
-+ xmac.xarray.out4 xmac.xarray.out5 xmac.xarray.out6 xmac.xarray.out7
-+ xmac.xarray.outb0 xmac.xarray.outb1 xmac.xarray.outb2 xmac.xarray.outb3
-+ xmac.xarray.outb4 xmac.xarray.outb5 xmac.xarray.outb6 xmac.xarray.outb7
+.include read_save.inc
+save tlast
 run
-set wr_singlescale
-set wr_vecnames
-let sae = v(xmac.sae)
-let vfar = v(xmac.xarray.vref_far)
-let out0 = v(xmac.xarray.out0)
-let out1 = v(xmac.xarray.out1)
-let out2 = v(xmac.xarray.out2)
-let out3 = v(xmac.xarray.out3)
-let out4 = v(xmac.xarray.out4)
-let out5 = v(xmac.xarray.out5)
-let out6 = v(xmac.xarray.out6)
-let out7 = v(xmac.xarray.out7)
-let outb0 = v(xmac.xarray.outb0)
-let outb1 = v(xmac.xarray.outb1)
-let outb2 = v(xmac.xarray.outb2)
-let outb3 = v(xmac.xarray.outb3)
-let outb4 = v(xmac.xarray.outb4)
-let outb5 = v(xmac.xarray.outb5)
-let outb6 = v(xmac.xarray.outb6)
-let outb7 = v(xmac.xarray.outb7)
-let sl0 = v(sl0)
-let sl1 = v(sl1)
-let sl2 = v(sl0)
-let sl3 = v(sl1)
-let sl4 = v(sl0)
-let sl5 = v(sl1)
-let sl6 = v(sl0)
-let sl7 = v(sl1)
-let refn = v(refn)
-let vddn = v(vddn)
-let dout0 = v(dout0)
-let dout1 = v(dout1)
-let dout2 = v(dout2)
-let dout3 = v(dout3)
-let dout4 = v(dout4)
-let dout5 = v(dout5)
-let dout6 = v(dout6)
-let dout7 = v(dout7)
-wrdata read.dat clk sae vfar refn vddn sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 out0 out1 out2 out3 out4 out5 out6 out7
-+ outb0 outb1 outb2 outb3 outb4 outb5 outb6 outb7 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
+
+* net charge from the ladder into the array over the last read, through the 1 Ohm strap
+let from = v(tlast)[0]
+let to = from + 10n
+let i_array = v(xmac.vref_d) - v(xmac.vref)
+meas tran q_read integ i_array from=$&from to=$&to
+let q_read_fc = q_read*1e15
+print q_read_fc
+
+.include read_vectors.inc
 .endc

@@ -4,20 +4,23 @@ vref_kick: VREF at the far column over back-to-back reads after power-down
 .param ratio={refsel==3 ? 5/12 : (refsel+1)/12}
 .param vref_nom={vdd*ratio}
 .param dv=60m
-.param ten=5n tsel=7.5n t0=172.5n nreads=4
+.param ten=5n tsel=7.5n window=20n nmin=8 nreads=8
+.param t0={tsel + nmin*10n + 2.5n}
 .param e=50p
 
 VSUP vsup 0 {vdd}
 RSUP vsup vsup_l 1
 LSUP vsup_l vdd 1n
 
-* Ladder enable and tap select as the sequencer gives them after PD falls, and the first
-* read 167.5 ns after EN, as in a read straight after wake-up with WAKE = 0
+* Ladder enable, tap select and boost window as the sequencer gives them after PD falls, and
+* the first read on the edge after READY, as in a read straight after wake-up with WAKE = 0
 .param v0={vdd*(refsel==0)} v1={vdd*(refsel==1)} v2={vdd*(refsel==2)} v3={vdd*(refsel==3)}
 VEN en_s 0 pwl(0 0 {ten} 0 {ten+e} {vdd})
 REN en_s en 50
 VPARK park_s 0 pwl(0 {vdd} {ten} {vdd} {ten+e} 0)
 RPARK park_s park 50
+VBOOST boost_s 0 pwl(0 0 {tsel} 0 {tsel+e} {vdd} {tsel+window} {vdd} {tsel+window+e} 0)
+RBOOST boost_s boost 50
 VVSEL0 vsel0_s 0 pwl(0 0 {tsel} 0 {tsel+e} {v0})
 VVSEL1 vsel1_s 0 pwl(0 0 {tsel} 0 {tsel+e} {v1})
 VVSEL2 vsel2_s 0 pwl(0 0 {tsel} 0 {tsel+e} {v2})
@@ -26,7 +29,7 @@ RVSEL0 vsel0_s vsel0 50
 RVSEL1 vsel1_s vsel1 50
 RVSEL2 vsel2_s vsel2 50
 RVSEL3 vsel3_s vsel3 50
-XREF en park vsel0 vsel1 vsel2 vsel3 vsel0 vsel1 vsel2 vsel3 vref_d vbias_d vdd 0 vref_gen
+XREF en boost park vsel0 vsel1 vsel2 vsel3 vsel0 vsel1 vsel2 vsel3 vref_d vbias_d vdd 0 vref_gen
 
 * straps from the ladder to column 0 as in the macro (estimated), with current probes
 RWREF vref_d vref_s 1
@@ -114,9 +117,12 @@ meas tran vref_idle find v(xarray.vref_far) at=$start
 let step = v(xarray.vref_far) - v(vbias)
 
 * Each read: time-weighted mean of VREF_FAR over its 10 ns, largest deviation from that mean,
-* the deviation at the RFS opening (t0 + 6.25 ns), and the step VREF_FAR - VBIAS that BLS and
-* RFS take when C2A begins (t0 + 3.75 ns)
+* the deviation at the RFS opening (t0 + 6.25 ns), the step VREF_FAR - VBIAS that BLS and
+* RFS take when C2A begins (t0 + 3.75 ns), and the charge VREF delivers into the array in
+* the read and in its C2A alone
 let kick = 0
+let q_read = 0
+let q_c2a = 0
 let open_err = 0
 let open_abs = 0
 let mean_last = 0
@@ -139,6 +145,12 @@ repeat $reads
   meas tran high max v(xarray.vref_far) from=$from to=$to
   meas tran low min v(xarray.vref_far) from=$from to=$to
   meas tran at_open find v(xarray.vref_far) at=$opening
+  let value = $start + read*10n + 5n
+  set isolation = "$&value"
+  let q_read = 0
+  let q_c2a = 0
+  meas tran q_read integ i(viref) from=$from to=$to
+  meas tran q_c2a integ i(viref) from=$closing to=$isolation
   let step_c2a = 1
   meas tran step_c2a find step at=$closing
   if step_c2a lt step_min
@@ -162,8 +174,21 @@ repeat $reads
   let mean_last = mean
   let read = read + 1
 end
-let kick_mv = kick*1e3
+let kick_read_mv = kick*1e3
 let vref_open_err_mv = open_err*1e3
+let q_read_fc = q_read*1e15
+let q_c2a_fc = q_c2a*1e15
+
+* Kickback against VREF_FAR's idle level before the first read, over every read
+let far_high = -1
+let far_low = 1e3
+meas tran far_high max v(xarray.vref_far) from=$start to=$stop
+meas tran far_low min v(xarray.vref_far) from=$start to=$stop
+let kick_mv = far_high - vref_idle
+if vref_idle - far_low gt kick_mv
+  let kick_mv = vref_idle - far_low
+end
+let kick_mv = kick_mv*1e3
 let vref_droop_mv = (vref_idle - mean_last)*1e3
 let step_min_mv = step_min*1e3
 
@@ -176,7 +201,8 @@ let vbias_swing_mv = (vbias_high - vbias_low)*1e3
 let vbias_start = -1
 meas tran vbias_start find v(vbias) at=$start
 
-print kick_mv vref_open_err_mv vref_droop_mv step_min_mv vbias_swing_mv vbias_start
+print kick_mv kick_read_mv vref_open_err_mv vref_droop_mv step_min_mv q_read_fc q_c2a_fc
+print vbias_swing_mv vbias_start
 wrdata vref_kick.dat v(xarray.vref_far) v(vref) v(vbias) i(viref) i(vibias) v(xref.t5)
 .endc
 

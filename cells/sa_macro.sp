@@ -4,14 +4,14 @@
 
 * sequencer, on its own supply strap so that its current can be read across RSEQ_VDD
 XSEQ CLK RD PD WAKE0 WAKE1 WAKE2 WAKE3 WAKE4 WAKE5 REFSEL0 REFSEL1
-+ PREI_EN_S PREO_EN_S BIAS_EN_S CAN_EN_S REFR_EN_S REFB_EN_S ISO_EN_S SAE_EN_S LATRST_S EN_S PARK_S
++ PREI_EN_S PREO_EN_S BIAS_EN_S CAN_EN_S REFR_EN_S REFB_EN_S ISO_EN_S SAE_EN_S LATRST_S EN_S BOOST_S PARK_S
 + VSEL0_S VSEL1_S VSEL2_S VSEL3_S BSEL0_S BSEL1_S BSEL2_S BSEL3_S READY VDD_SEQ VSS sa_seq
 RSEQ_VDD VDD VDD_SEQ 0.5
 
 XDRV PREI_EN PREO_EN BIAS_EN CAN_EN REFR_EN REFB_EN ISO_EN SAE_EN
 + PREIB_D PREOB_D BIAS_D CAN_D CANB_D REFR_D REFRB_D REFB_D REFBB_D ISO_D ISOB_D SAE_D VDD VSS phase_drv
 
-XREF EN PARK VSEL0 VSEL1 VSEL2 VSEL3 BSEL0 BSEL1 BSEL2 BSEL3 VREF_D VBIAS_D VDD VSS vref_gen
+XREF EN BOOST PARK VSEL0 VSEL1 VSEL2 VSEL3 BSEL0 BSEL1 BSEL2 BSEL3 VREF_D VBIAS_D VDD VSS vref_gen
 
 XARRAY BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 VREF VBIAS PREIB PREOB BIAS CAN CANB REFR REFRB REFB REFBB
 + ISO ISOB SAE LATRST DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 VDD VSS sa_array
@@ -37,6 +37,8 @@ RW_LATRST LATRST_S LATRST 15
 CW_LATRST LATRST VSS 4f
 RW_EN EN_S EN 15
 CW_EN EN VSS 4f
+RW_BOOST BOOST_S BOOST 15
+CW_BOOST BOOST VSS 4f
 RW_PARK PARK_S PARK 15
 CW_PARK PARK VSS 4f
 RW_VSEL0 VSEL0_S VSEL0 15

@@ -36,7 +36,7 @@ First review
        move VREF's taps; VREF has 8.3 pF. The first macro run showed that a shared ladder let the
        VBIAS charge through (see the design failures).
      - Read bench kick_mv at every corner, and vref_open_err_mv (VREF_FAR at the RFS opening
-       against its cycle mean) beside it; vref_kick bench (array, drivers and ladder) at every tap.
+       against its idle level) beside it; vref_kick bench (array, drivers and ladder) at every tap.
      - runs
    * - R3
      - A flop or clock gate on the raw CLK draws several microamperes in power-down.
@@ -81,9 +81,10 @@ First review
    * - R9
      - READY as a bare count rises before VREF has settled for small WAKE codes.
      - medium
-     - Count floor N_MIN = 16 in sa_seq.
-     - Wake bench with WAKE = 0 as project rows wake_floor_settled and wake_floor_read; the
-       sequencer testbench checks WAKE = 0, 1, N_MIN - 1, N_MIN and 63.
+     - Count floor N_MIN in sa_seq.
+     - The wake bench runs at WAKE = 0, so the locked wake rows are judged at the floor (the
+       project rows wake_floor_settled and wake_floor_read repeated them at WAKE = 0 and were
+       removed); the sequencer testbench checks WAKE = 0, 1, N_MIN - 1, N_MIN and 63.
      - runs (the seq_bench row around the model waits for the model)
    * - R10
      - Back-to-back reads of a 100 kOhm cell recover little of the BLS charge sharing.
@@ -150,5 +151,115 @@ Second review
      - The wake floor N_MIN is never checked against the real VREF settling.
      - medium
      - Wake bench with WAKE = 0, so that N_MIN sets READY.
-     - Rows wake_floor_settled and wake_floor_read at every corner.
+     - Locked rows ready_after_settle and wake_first_read_correct at every corner, on the wake
+       bench at WAKE = 0.
+     - runs
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 25 10
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - CI stopped unless the locked limits lay beside the clone, so a clone with nothing beside
+       it failed.
+     - high
+     - The check is gone from .ci/run. ``signoff run`` compares the lock where there is one.
+     - .ci/run in a clone with and without the shared folder beside it.
+     - runs
+   * - L2
+     - Kickback was taken against each read's own mean, so the droop of back-to-back reads went
+       unseen.
+     - high
+     - The read bench makes eight back-to-back reads with the pattern flipping, and
+       kick_mv is the largest deviation of VREF_FAR from its mean over the 2 ns before the first
+       read. vref_droop_mv (idle level less the level just before the last C2) and q_read_fc
+       (the net charge that the last read takes through the ladder strap) are printed beside it.
+     - read bench at every corner, refsel 0 and 3 (row kickback); tcltest cases for a droop, for
+       both orders of the worst read and for a file with no idle level.
+     - runs
+   * - L3
+     - vref_err_at_ready_mv compared VREF_FAR with the loaded tap node, which showed about 7% of
+       the real error.
+     - high
+     - The wake bench holds an always-on replica of vref_gen on the same supply, unloaded, and
+       compares VREF_FAR at READY with the replica's VREF.
+     - wake bench, row ready_after_settle at every corner.
+     - runs
+   * - L4
+     - At 15 mV with synchronous ripple at ss_cold, the first read after wake read every 1 as 0.
+     - medium
+     - Traced to REFR opening about 150 ps before ISO, because ISO_EN came through an AND gate and
+       REFR_EN straight from its flop. RFS floated first and followed the supply ripple alone,
+       which moved IN - INB by about 8 mV towards 0. Both enables now come from the same flop
+       through the same kit AND gate.
+     - Row ripple_sync_margin at ss_cold; the trace runs are recorded in the design failures.
+     - runs
+   * - L5
+     - CI spent 23,000 to 29,000 CPU-s, over three hours on two cores.
+     - high
+     - Boost window, wake rows at the floor, a shorter pd bench, offset reads without lead-in
+       and with an early stop, trapezoidal integration.
+     - README's CPU table from scripts/run_times.tcl.
+     - runs
+
+Review of the boost window
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 25 10
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run
+     - Status
+   * - B1
+     - As L3, with the boost READY comes right after the 2 mV point, so the loaded tap would hide
+       up to 27 mV at ss_cold.
+     - high
+     - As L3.
+     - wake bench, row ready_after_settle at every corner.
+     - runs
+   * - B2
+     - At BOOST fall VREF is still short, and the boost switches' charge pulls it lower, so a
+       short main settling leaves 2 to 4 mV at READY.
+     - high
+     - N_MIN is set from the boosted settling including the step at BOOST fall.
+     - vref_settle prints the residual and the step at BOOST fall and the settling time at every
+       corner; wake bench at WAKE = 0 (rows ready_after_settle, wake_ready_time).
+     - runs
+   * - B3
+     - The 37 MHz ripple state is frozen when BOOST falls and must decay too.
+     - medium
+     - N_MIN covers the worst of four ripple phases at BOOST fall.
+     - vref_settle with 37 MHz ripple at four phases (row vref_boost_settle).
+     - runs
+   * - B4
+     - A single exponential cannot fit a boosted wake.
+     - high
+     - The model will be two-phase.
+     - model_wake row.
+     - not built yet (pending)
+   * - B5
+     - The boost alone leaves CI near 21,000 CPU-s.
+     - high
+     - Further cuts as under L5, each measured with one bench at one corner.
+     - README's CPU table.
+     - runs
+   * - B6
+     - A boost header sized like the main one leaks about 0.8 uA at ff_hot and 105 C.
+     - low
+     - The boost header is sized for leakage first.
+     - pd rows at 105 C; vref_settle prints the ladder's power-down current.
      - runs

@@ -1,5 +1,7 @@
 // The sequencer powers up the VREF ladder when PD falls and raises READY once the reference has had
-// max(WAKE, N_MIN) x 4 clock periods to settle, restarting that count whenever REFSEL changes.
+// max(WAKE, N_MIN) x 4 clock periods to settle, restarting that count whenever REFSEL changes. Each
+// restart also raises BOOST for the first BOOST_PERIODS periods, so that the boost ladder brings
+// VREF and VBIAS most of the way before the main ladder settles the rest.
 // A read starts on the rising CLK edge that samples RD high while READY is high, and its phases come
 // from a one-hot chain of rising-edge flops and a row of falling-edge flops, so every enable is a
 // flop or a gate with a single moving input. PD stops the clock at the pin and resets everything at once.
@@ -19,6 +21,7 @@ module sa_seq (
   output logic       SAE_EN,
   output logic       LATRST,
   output logic       EN,
+  output logic       BOOST,
   output logic       PARK,
   output logic [3:0] VSEL,
   output logic [3:0] BSEL,
@@ -26,6 +29,7 @@ module sa_seq (
 );
 
   localparam int N_MIN = 16;
+  localparam int BOOST_PERIODS = 8;
 
   logic clock_n, clock_root, clock, clock_gated, clock_fall;
   logic pd_n, release_meta, released, reset_n;
@@ -35,6 +39,8 @@ module sa_seq (
   logic [5:0] wake_count;
   logic [7:0] count;
   logic ready;
+  logic boost;
+  logic [2:0] boost_left;
   logic [3:0] period;
   logic start, late;
   logic cancel, reference, sense, read_busy, bias_off;
@@ -91,6 +97,19 @@ module sa_seq (
     else if (change) count <= {wake_count, 2'b00};
     else count <= count - 8'd1;
 
+  // Boost window
+  // It opens on the edge that loads a new code, together with the select lines, so the boost
+  // switches never see a stale tap. The gated clock runs all through it, since READY is low.
+  always_ff @(posedge clock_gated or negedge reset_n)
+    if (!reset_n) begin
+      boost <= 1'b0;
+      boost_left <= 3'd0;
+    end else if (change) begin
+      boost <= 1'b1;
+      boost_left <= 3'(BOOST_PERIODS - 1);
+    end else if (boost_left != 3'd0) boost_left <= boost_left - 3'd1;
+    else boost <= 1'b0;
+
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) ready <= 1'b0;
     else ready <= ~change & (ready | (count == 8'd1));
@@ -124,11 +143,14 @@ module sa_seq (
     end
 
   // Phase enables
-  // Each gate below sees one input move at any clock edge, so none can glitch.
+  // Each gate below sees one input move at any clock edge, so none can glitch. REFR_EN and
+  // ISO_EN must fall together, since RFS and BLS float from those edges on and the supply
+  // couples into a floating side alone. Both go through the same kit AND gate from the same
+  // flop, the second input being static at that edge.
   assign CAN_EN = cancel;
-  assign REFR_EN = reference;
+  sg13g2_and2_1 reference_gate (.X(REFR_EN), .A(reference), .B(read_busy));
+  sg13g2_and2_1 isolation_gate (.X(ISO_EN), .A(reference), .B(period[2]));
   assign REFB_EN = reference & period[1];
-  assign ISO_EN = reference & period[2];
   assign SAE_EN = sense & late;
   assign PREO_EN = ~(cancel | (sense & late));
   assign PREI_EN = ~(read_busy | period[3]);
@@ -136,6 +158,7 @@ module sa_seq (
 
   // Ladder and status
   assign EN = reset_n;
+  assign BOOST = boost;
   assign PARK = ~reset_n;
   assign LATRST = ~reset_n;
   assign VSEL = select;

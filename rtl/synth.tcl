@@ -15,11 +15,11 @@ yosys read_slang --top sa_seq rtl/sa_seq.sv
 # position, so a wrapper in the interface order is put around the core and flattened.
 yosys rename sa_seq sa_seq_core
 set ports {CLK RD PD WAKE REFSEL PREI_EN PREO_EN BIAS_EN CAN_EN REFR_EN REFB_EN ISO_EN SAE_EN
-    LATRST EN PARK VSEL BSEL READY}
+    LATRST EN BOOST PARK VSEL BSEL READY}
 set wrapper "module sa_seq ([join $ports {, }]);\n"
 append wrapper "  input CLK, RD, PD;\n  input \[5:0\] WAKE;\n  input \[1:0\] REFSEL;\n"
 append wrapper "  output PREI_EN, PREO_EN, BIAS_EN, CAN_EN, REFR_EN, REFB_EN, ISO_EN, SAE_EN;\n"
-append wrapper "  output LATRST, EN, PARK, READY;\n  output \[3:0\] VSEL, BSEL;\n"
+append wrapper "  output LATRST, EN, BOOST, PARK, READY;\n  output \[3:0\] VSEL, BSEL;\n"
 append wrapper "  sa_seq_core core ([join [lmap port $ports {format .%s(%s) $port $port}] {, }]);\nendmodule\n"
 set handle [open build/sa_seq_ports.v w]
 puts -nonewline $handle $wrapper

@@ -126,6 +126,17 @@ proc readfig::window {times values from to} {
     return [list $mean $peak]
 }
 
+# Samples inside a window, with the window's ends interpolated
+proc readfig::window_values {times values from to} {
+    set inside [list [at $times $values $from] [at $times $values $to]]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            lappend inside $value
+        }
+    }
+    return $inside
+}
+
 proc readfig::first_after {list time} {
     foreach item $list {
         if {$item > $time} {
@@ -179,6 +190,14 @@ proc readfig::figures {data reads} {
         error "found [llength $starts] complete reads, expected $reads"
     }
 
+    # VREF's idle level, its mean over the 2 ns before the first read starts
+    set vref [vector $data vfar]
+    set first_start [lindex $starts 0 0]
+    if {$first_start - [lindex $times 0] < 2e-9} {
+        error "less than 2 ns of VREF before the first read"
+    }
+    set idle [lindex [window $times $vref [expr {$first_start - 2e-9}] $first_start] 0]
+
     set errors 0
     set sense(1) 0.0
     set sense(0) 0.0
@@ -187,19 +206,21 @@ proc readfig::figures {data reads} {
     set kick 0.0
     set open_error 0.0
     set first_valid {}
-    set vref [vector $data vfar]
     foreach read $starts {
         set read_cycle 0.0
         lassign $read start rise fall
         set sample [expr {$start + 4 * $period}]
         set clock_to_sae [expr {max($clock_to_sae, $rise - $start - 2.5 * $period)}]
 
-        lassign [window $times $vref $start $sample] mean peak
-        set kick [expr {max($kick, $peak)}]
-        set opening [expr {[at $times $vref [expr {$start + 2.5 * $period}]] - $mean}]
+        # kickback and the error at the RFS opening, both against the idle level
+        foreach value [window_values $times $vref $start $sample] {
+            set kick [expr {max($kick, abs($value - $idle))}]
+        }
+        set opening [expr {[at $times $vref [expr {$start + 2.5 * $period}]] - $idle}]
         if {abs($opening) > abs($open_error)} {
             set open_error $opening
         }
+        set before_c2 [expr {[at $times $vref [expr {$start + 1.5 * $period - 0.1e-9}]] - $idle}]
 
         for {set i 0} {$i < $columns} {incr i} {
             set expected [expr {[at $times [vector $data sl$i] $rise] > [at $times [vector $data refn] $rise]}]
@@ -269,6 +290,7 @@ proc readfig::figures {data reads} {
         t_cycle_ns [expr {$cycle * 1e9}] \
         clk_to_sae_ns [expr {$clock_to_sae * 1e9}] \
         kick_mv [expr {$kick * 1e3}] \
+        vref_droop_mv [expr {-$before_c2 * 1e3}] \
         vref_open_err_mv [expr {$open_error * 1e3}] \
         dout_glitches $glitches \
         t_valid1_ns [expr {$first_valid * 1e9}]]

@@ -60,13 +60,31 @@ test clock-to-sae {the delay from the falling edge to SAE is printed} -body {
     near [dict get [figures [case late [list $read1 $read2] delay 0.9e-9] 2] clk_to_sae_ns] 0.9
 } -result 1
 
-test kick-sign {kickback is the peak deviation from the cycle mean, and the opening error keeps its sign} -body {
+test kick-sign {kickback is the peak deviation from the idle level, and the opening error keeps its sign} -body {
     set up [dict replace $read1 kick 0.008]
     set down [dict replace $read2 kick -0.004]
     set result [figures [case kick [list $up $down]] 2]
     list [expr {[dict get $result kick_mv] > 7.5 && [dict get $result kick_mv] < 8.1}] \
         [expr {[dict get $result vref_open_err_mv] > 7.5}]
 } -result {1 1}
+
+test kick-droop {a droop from read to read counts in kickback and is printed} -body {
+    set result [figures [case droop [list $read1 $read2 $read1] droop 0.005] 3]
+    list [near [dict get $result kick_mv] 10.0] [near [dict get $result vref_droop_mv] 10.0] \
+        [near [dict get $result vref_open_err_mv] -10.0]
+} -result {1 1 1}
+
+test kick-worst-either-order {the larger deviation is picked whichever read has it} -body {
+    set small [dict replace $read1 kick 0.003]
+    set large [dict replace $read2 kick -0.006]
+    set first [dict get [figures [case kickorder1 [list $small $large]] 2] kick_mv]
+    set second [dict get [figures [case kickorder2 [list [dict replace $large bits $alternate] [dict replace $small bits $complement]]] 2] kick_mv]
+    list [near $first 6.0] [near $second 6.0]
+} -result {1 1}
+
+test kick-no-idle {a file that starts with the first read has no idle level and fails} -body {
+    figures [case noidle [list $read1 $read2] first 1e-9] 2
+} -returnCodes error -match glob -result {*before the first read*}
 
 test glitch-counted {a DOUT move outside SAE is counted} -body {
     dict get [figures [case glitch [list $read1 $read2] glitch 1] 2] dout_glitches

@@ -26,9 +26,28 @@ test sum-and-longest {runs of a bench are counted, summed, and the longest kept,
     list [dict get $first read] [dict get [runtimes::collect $root] read] [dict get $first offset]
 } -result {{2 900 600} {2 900 600} {1 50 50}}
 
-test report-lines {the report has a header and a line per bench} -body {
-    llength [split [runtimes::report {read {2 900 600} offset {1 50 50}}] \n]
-} -result 3
+test report-lines {the report has a header, a line per bench and a total} -body {
+    set lines [split [runtimes::report {read {2 900 600} offset {1 50 50}}] \n]
+    list [llength $lines] [lindex $lines end]
+} -result [list 4 [format "%-14s %5d %9d %9d" total 3 950 600]]
+
+test merge-folders {folders are added up, a bench in both summed, the longest kept in either order} -body {
+    set one [makeDirectory times_m1]
+    fake $one read tt_1 600
+    fake $one offset s1 50
+    set two [makeDirectory times_m2]
+    fake $two read ss_1 700
+    fake $two array_read tt 70
+    set first [runtimes::merge [list $one $two]]
+    set second [runtimes::merge [list $two $one]]
+    list [dict get $first read] [dict get $second read] [dict get $first array_read] [dict size $first]
+} -result {{2 1300 700} {2 1300 700} {1 70 70} 3}
+
+test merge-missing {a missing second folder fails} -body {
+    set one [makeDirectory times_m3]
+    fake $one read tt_1 600
+    runtimes::merge [list $one [file join [temporaryDirectory] none]]
+} -returnCodes error -match glob -result {no folder*}
 
 test missing-folder {a missing folder fails} -body {
     runtimes::collect [file join [temporaryDirectory] none]

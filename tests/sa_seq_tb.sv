@@ -5,6 +5,7 @@ module sa_seq_tb;
 
   localparam real T = 2.5;
   localparam int N_MIN = 16;
+  localparam int BOOST_PERIODS = 8;
 
   // Phase enables as {PREI, PREO, BIAS, CAN, REFR, REFB, ISO, SAE}
   localparam logic [7:0] IDLE = 8'b1110_0000;
@@ -23,7 +24,7 @@ module sa_seq_tb;
   logic [5:0] WAKE = 6'd0;
   logic [1:0] REFSEL = 2'd0;
   wire PREI_EN, PREO_EN, BIAS_EN, CAN_EN, REFR_EN, REFB_EN, ISO_EN, SAE_EN;
-  wire LATRST, EN, PARK, READY;
+  wire LATRST, EN, BOOST, PARK, READY;
   wire [3:0] VSEL, BSEL;
   wire [7:0] phases = {PREI_EN, PREO_EN, BIAS_EN, CAN_EN, REFR_EN, REFB_EN, ISO_EN, SAE_EN};
 
@@ -56,9 +57,9 @@ module sa_seq_tb;
   endfunction
 
   task automatic check_power_down(input string where);
-    check((^{phases, LATRST, EN, PARK, VSEL, BSEL, READY}) !== 1'bx, {where, ": no unknown output"});
+    check((^{phases, LATRST, EN, BOOST, PARK, VSEL, BSEL, READY}) !== 1'bx, {where, ": no unknown output"});
     check(phases === POWER_DOWN, $sformatf("%s: enables %b in power-down", where, phases));
-    check({LATRST, EN, PARK, READY} === 4'b1010, {where, ": LATRST EN PARK READY"});
+    check({LATRST, EN, BOOST, PARK, READY} === 5'b10010, {where, ": LATRST EN BOOST PARK READY"});
     check(VSEL === 4'b0000 && BSEL === 4'b0000, {where, ": VSEL and BSEL cleared"});
   endtask
 
@@ -76,14 +77,23 @@ module sa_seq_tb;
     return sum;
   endfunction
 
+  // BOOST is high from the edge that loads a code for BOOST_PERIODS periods.
+  task automatic check_boost(input int load_edge, input string where);
+    bit open = edges >= load_edge && edges < load_edge + BOOST_PERIODS;
+    check(BOOST === open, $sformatf("%s: BOOST %b at edge %0d after load", where, BOOST,
+                                    edges - load_edge));
+  endtask
+
   // Waits for READY after a load at edge index load_edge and checks that it rises exactly
-  // 4 x max(WAKE, N_MIN) periods later. Enables must stay idle meanwhile, whatever RD does.
+  // 4 x max(WAKE, N_MIN) periods later, with BOOST high for the first BOOST_PERIODS of them.
+  // Enables must stay idle meanwhile, whatever RD does.
   task automatic expect_ready(input int load_edge, input int wake, input string where);
     int expected = load_edge + 4 * wait_units(wake);
     int rise = -1;
     while (edges < expected + 8) begin
       @(posedge CLK);
       #(T / 4);
+      check_boost(load_edge, where);
       if (READY === 1'b1) begin
         rise = edges;
         break;
@@ -110,6 +120,7 @@ module sa_seq_tb;
       #(T / 4);
       if (EN === 1'b1 && released_edge < 0) released_edge = edges - load_edge;
       if (EN !== 1'b1) check_power_down({where, " before the release"});
+      check_boost(load_edge + 3, where);
     end
     check(released_edge == 2, $sformatf("%s: EN at edge %0d after PD fell", where, released_edge));
     check({EN, PARK, LATRST} === 3'b100, {where, ": ladder on after release"});
@@ -215,6 +226,50 @@ module sa_seq_tb;
     check(READY === 1'b0 && VSEL === 4'b0001 && BSEL === 4'b0001, "second change: VSEL 0");
     expect_ready(load_edge, 20, "second change");
     expect_reads(1, "read after the changes");
+
+    // A change inside the boost window reopens it
+    @(negedge CLK);
+    REFSEL = 2'd2;
+    load_edge = edges + 3;
+    repeat (6) begin
+      @(posedge CLK);
+      #(T / 4);
+      check_boost(load_edge, "change in window, first");
+    end
+    @(negedge CLK);
+    REFSEL = 2'd1;
+    load_edge = edges + 3;
+    repeat (3) begin
+      @(posedge CLK);
+      #(T / 4);
+      check_boost(load_edge - 6, "change in window, old window");
+    end
+    check(VSEL === 4'b0010, "change in window: second code loaded");
+    expect_ready(load_edge, 20, "change in window");
+
+    // PD rising inside the boost window clears BOOST at once
+    @(negedge CLK);
+    PD = 1'b1;
+    #0.01;
+    check_power_down("PD before window");
+    @(negedge CLK);
+    #(T / 5);
+    PD = 1'b0;
+    load_edge = edges + 3;
+    repeat (5) begin
+      @(posedge CLK);
+      #(T / 4);
+      check_boost(load_edge, "PD in window");
+    end
+    check(BOOST === 1'b1, "PD in window: window open");
+    #(T / 4);
+    PD = 1'b1;
+    #0.01;
+    check_power_down("PD in window");
+    #(3 * T);
+    check_power_down("PD in window, later");
+    wake_up(N_MIN, 1, 1'b0, "after PD in window");
+    expect_reads(1, "read after PD in window");
 
     // PD during a read aborts it at once
     @(negedge CLK);

@@ -22,9 +22,10 @@ proc readcase::value {points time} {
 }
 
 # reads: list of dicts with keys sense (s), bits (list of 8 expected bits), flip (invert DOUT),
-# kick (V, a triangle on VREF at the RFS opening)
+# kick (V, a triangle on VREF at the RFS opening); the option droop (V) lowers VREF by that
+# much at the start of every read after the first
 proc readcase::write {path reads args} {
-    set options [dict merge {period 2.5e-9 vdd 1.2 delay 0.5e-9 dout_delay 1.0e-9 vref 0.1 first 10e-9 glitch 0} $args]
+    set options [dict merge {period 2.5e-9 vdd 1.2 delay 0.5e-9 dout_delay 1.0e-9 vref 0.1 first 10e-9 glitch 0 droop 0} $args]
     dict with options {}
     set edge 50e-12
     set count [llength $reads]
@@ -53,7 +54,11 @@ proc readcase::write {path reads args} {
             [expr {$fall - $edge/2}] $vdd [expr {$fall + $edge/2}] 0
         set opening [expr {$start + 2.5 * $period}]
         set kick [dict get $read kick]
-        lappend vfar [expr {$opening - 0.2e-9}] $vref $opening [expr {$vref + $kick}] [expr {$opening + 0.2e-9}] $vref
+        set base [expr {$vref - $droop * $index}]
+        if {$index > 0} {
+            lappend vfar $start [lindex $vfar end] [expr {$start + 50e-12}] $base
+        }
+        lappend vfar [expr {$opening - 0.2e-9}] $base $opening [expr {$base + $kick}] [expr {$opening + 0.2e-9}] $base
         set sense [dict get $read sense]
         set flip [dict get $read flip]
         foreach i {0 1 2 3 4 5 6 7} bit [dict get $read bits] {

@@ -1,0 +1,9 @@
+# block benches at the corner crossings, outside CI
+
+CROSSINGS := corners/crossings.toml
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,tt_rwcs_cbcs,tt_rbcs_cwcs
+
+.PHONY: crossings
+
+crossings: all
+	$(SIGNOFF) sim -j 2 --out build/signoff/crossings $(CROSSINGS) column switch phase_gap --corner $(CROSSING_CORNERS)

@@ -1,0 +1,12 @@
+magic
+tech ihp-sg13g2
+timestamp 0
+<< ndiff >>
+rect 0 0 100 100
+<< psubdiffcont >>
+rect 200 0 300 100
+<< metal1 >>
+rect 0 0 1000 100
+<< metal9 >>
+rect 0 0 1000 100
+<< end >>

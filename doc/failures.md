@@ -34,12 +34,27 @@ at most 4.3 mV peak and 2.7 mV at the RFS opening, every corner and tap). The la
 `if d0 > vh` in a .control block is read by ngspice as an output redirection and stops the run
 with "ambiguous output redirect". The benches use `gt` and `lt`.
 
-## Macro: reads at 15 mV with synchronous ripple at ss_cold (open)
+## Macro: reads at 15 mV with synchronous ripple at ss_cold
 With each bitline moved 15 mV towards VREF (the 60 mV less the 45 mV offset allowance) and 100 mVpp
 of ripple locked to CLK, the first read after wake at ss_cold, refsel 3, read all four 1s as 0
-(ripple_sync, schematic). Later reads were right, but their 1-reads took 0.71 ns against 0.2 ns at
-60 mV. The cause is not traced yet, so the row stays open with its figure. BLS - RFS at the
-isolation opening, read by read, is the next figure to look at.
+(ripple_sync, schematic, first attempt). Later reads were right, but their 1-reads took 0.71 ns
+against 0.2 ns at 60 mV.
+
+The second attempt traced two reads of columns 0 and 1 at ss_cold, with and without the ripple
+(ripple_sync deck with BLS, RFS, IN, INB, VBIAS and the phase lines saved). VBIAS at the end of C1
+was 299 mV in the first read and 313 mV in the second, the same on both sides of a column, so it
+did not cause the miss. Without ripple, IN - INB at SAE was +15.6 mV for the 1 and -19.6 mV for
+the 0. With ripple it was +7.9 mV and -27.3 mV, a shift of about 8 mV towards 0 on both columns,
+and the 1 was lost. The shift came from the two openings. REFR fell about 150 ps before ISO,
+because ISO_EN passed an AND gate in the sequencer and REFR_EN came straight from its flop. RFS
+and INB then floated alone while the supply was rising by some 18 mV after its minimum, and they
+followed it through the PMOS junctions and the precharge device, while BLS was still held by the
+bitline. Both enables now come from the same flop through the same kit AND gate, whose second
+input is static at that edge.
+
+The third attempt reran the same trace with that sequencer, still on the ladder without the boost. IN - INB at SAE was +17.5 mV and
+-17.4 mV in the first read and +20.2 mV and -14.8 mV in the second, and every read was right.
+The row is judged again in the sign-off run.
 
 ## Benches: a measure on an expression
 `meas tran x find v(a)-v(b)` is refused by ngspice ("no such vector"). The benches measure a vector
