@@ -1,7 +1,7 @@
 * Whole-macro test rig: supply, pin drivers, bitline cell models and DOUT loads
 
 .param tclk=2.5n
-.param nmin=16
+.param nmin=8
 .param ratio={refsel==3 ? 5/12 : (refsel+1)/12}
 .param vref_nom={vdd*ratio}
 .param dv={dv_mv*1m}

@@ -29,19 +29,29 @@ Rsa sa_s sae_en 50
 Xdut prei_en preo_en bias_en can_en refr_en refb_en iso_en sae_en preib preob bias can canb
 + refr refrb refb refbb iso isob sae vdd 0 phase_drv
 
-* Each line drives eight columns' gates and about 300 um of bus, estimated as 80 fF.
-Cpreib preib 0 80f
-Cpreob preob 0 80f
-Cbias bias 0 80f
-Ccan can 0 80f
-Ccanb canb 0 80f
-Crefr refr 0 80f
-Crefrb refrb 0 80f
-Crefb refb 0 80f
-Crefbb refbb 0 80f
-Ciso iso 0 80f
-Cisob isob 0 80f
-Csae sae 0 80f
+* The lines drive the array itself, so its gates and wiring are the load (extracted where the
+* array is drawn). Its bitlines sit on 10 kOhm cells at VREF, and VREF and VBIAS come from
+* sources with the ladder's tap resistance.
+.param vref_nom={vdd*5/12}
+Vref_src vref_src 0 {vref_nom}
+Rref_src vref_src vref 2.3k
+Cref vref 0 8p
+Vbias_src vbias_src 0 {vdd*4/12}
+Rbias_src vbias_src vbias 5k
+Cbias_line vbias 0 7p
+Vlatrst latrst 0 0
+.include cellmodel.inc
+Vsl sl 0 {vref_nom}
+Xcell0 sl bl0 vdd 0 cellmodel r=10k
+Xcell1 sl bl1 vdd 0 cellmodel r=10k
+Xcell2 sl bl2 vdd 0 cellmodel r=10k
+Xcell3 sl bl3 vdd 0 cellmodel r=10k
+Xcell4 sl bl4 vdd 0 cellmodel r=10k
+Xcell5 sl bl5 vdd 0 cellmodel r=10k
+Xcell6 sl bl6 vdd 0 cellmodel r=10k
+Xcell7 sl bl7 vdd 0 cellmodel r=10k
+Xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vref vbias preib preob bias can canb refr refrb refb refbb
++ iso isob sae latrst dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sa_array
 
 .control
 set num_threads=1

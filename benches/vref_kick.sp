@@ -1,4 +1,4 @@
-vref_kick: VREF at the far column over back-to-back reads after power-down
+vref_kick: VREF at the array over back-to-back reads after power-down
 
 .param refsel=3
 .param ratio={refsel==3 ? 5/12 : (refsel+1)/12}
@@ -99,7 +99,7 @@ VNREADS nreadsn 0 {nreads}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save t0n nreadsn vref vbias xarray.vref_far viref#branch vibias#branch
+save t0n nreadsn vref vbias viref#branch vibias#branch
 + xref.t5
 
 * read times from the operating point of the parked state
@@ -113,11 +113,11 @@ set stop = "$&value"
 
 tran 10p $stop 0 50p
 let vref_idle = 0
-meas tran vref_idle find v(xarray.vref_far) at=$start
-let step = v(xarray.vref_far) - v(vbias)
+meas tran vref_idle find v(vref) at=$start
+let step = v(vref) - v(vbias)
 
-* Each read: time-weighted mean of VREF_FAR over its 10 ns, largest deviation from that mean,
-* the deviation at the RFS opening (t0 + 6.25 ns), the step VREF_FAR - VBIAS that BLS and
+* Each read: time-weighted mean of VREF over its 10 ns, largest deviation from that mean,
+* the deviation at the RFS opening (t0 + 6.25 ns), the step VREF - VBIAS that BLS and
 * RFS take when C2A begins (t0 + 3.75 ns), and the charge VREF delivers into the array in
 * the read and in its C2A alone
 let kick = 0
@@ -141,10 +141,10 @@ repeat $reads
   let high = -1
   let low = 1e3
   let at_open = -1
-  meas tran mean avg v(xarray.vref_far) from=$from to=$to
-  meas tran high max v(xarray.vref_far) from=$from to=$to
-  meas tran low min v(xarray.vref_far) from=$from to=$to
-  meas tran at_open find v(xarray.vref_far) at=$opening
+  meas tran mean avg v(vref) from=$from to=$to
+  meas tran high max v(vref) from=$from to=$to
+  meas tran low min v(vref) from=$from to=$to
+  meas tran at_open find v(vref) at=$opening
   let value = $start + read*10n + 5n
   set isolation = "$&value"
   let q_read = 0
@@ -179,14 +179,14 @@ let vref_open_err_mv = open_err*1e3
 let q_read_fc = q_read*1e15
 let q_c2a_fc = q_c2a*1e15
 
-* Kickback against VREF_FAR's idle level before the first read, over every read
-let far_high = -1
-let far_low = 1e3
-meas tran far_high max v(xarray.vref_far) from=$start to=$stop
-meas tran far_low min v(xarray.vref_far) from=$start to=$stop
-let kick_mv = far_high - vref_idle
-if vref_idle - far_low gt kick_mv
-  let kick_mv = vref_idle - far_low
+* Kickback against VREF's idle level before the first read, over every read
+let vref_high = -1
+let vref_low = 1e3
+meas tran vref_high max v(vref) from=$start to=$stop
+meas tran vref_low min v(vref) from=$start to=$stop
+let kick_mv = vref_high - vref_idle
+if vref_idle - vref_low gt kick_mv
+  let kick_mv = vref_idle - vref_low
 end
 let kick_mv = kick_mv*1e3
 let vref_droop_mv = (vref_idle - mean_last)*1e3
@@ -203,7 +203,7 @@ meas tran vbias_start find v(vbias) at=$start
 
 print kick_mv kick_read_mv vref_open_err_mv vref_droop_mv step_min_mv q_read_fc q_c2a_fc
 print vbias_swing_mv vbias_start
-wrdata vref_kick.dat v(xarray.vref_far) v(vref) v(vbias) i(viref) i(vibias) v(xref.t5)
+wrdata vref_kick.dat v(vref) v(vbias) i(viref) i(vibias) v(xref.t5)
 .endc
 
 .end

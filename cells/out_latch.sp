@@ -4,11 +4,12 @@
 
 * output sensing inverters
 * Both outputs first fall together after SAE, so the switching point is set near 0.35 VDD
-* by a long PMOS. Each output sees the same small gate.
-XMS1N ON OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMS1P ON OUT VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
-XMS2N OBN OUTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMS2P OBN OUTB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+* by a long PMOS. Each output sees the same gate. At 0.3 um the inverters took about 1 ns
+* to raise ON or OBN through the drawn array's wiring at ss_cold, and DOUT came after 10 ns.
+XMS1N ON OUT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMS1P ON OUT VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMS2N OBN OUTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMS2P OBN OUTB VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * reset inverter
 XMRN RSTB LATRST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

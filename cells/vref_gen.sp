@@ -7,26 +7,28 @@ XIEN_P ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIEN_N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * header, shared by both strings
-* 36 um keeps its drop near 10 mV at 175 uA and its ff_hot off-current near 0.23 uA
-XHEAD TOP ENB VDD VDD sg13_lv_pmos w=36u l=0.13u ng=6
+* 72 um keeps its drop near 10 mV at 300 uA and its ff_hot off-current near 0.45 uA
+XHEAD TOP ENB VDD VDD sg13_lv_pmos w=72u l=0.13u ng=12
 
-* VREF ladder, 12 units of 0.8 kOhm (125 uA at 1.2 V)
-* The unit sets the 2.3 kOhm source resistance at the 5/12 tap, which with the 8.3 pF of
-* decoupling filters supply ripple and settles what the boost leaves. The top unit is short
-* by the header drop. Each unit is 5 um wide, since at 2 um the units' mismatch gave the
-* 5/12 tap a sigma of 0.75 mV (ratio error up to 2.3 mV in 10 samples at tt).
-XR12 TOP T11 VSS rppd w=5u l=13.82u
-XR11 T11 T10 VSS rppd w=5u l=15.27u
-XR10 T10 T9 VSS rppd w=5u l=15.27u
-XR9 T9 T8 VSS rppd w=5u l=15.27u
-XR8 T8 T7 VSS rppd w=5u l=15.27u
-XR7 T7 T6 VSS rppd w=5u l=15.27u
-XR6 T6 T5 VSS rppd w=5u l=15.27u
-XR5 T5 T4 VSS rppd w=5u l=15.27u
-XR4 T4 T3 VSS rppd w=5u l=15.27u
-XR3 T3 T2 VSS rppd w=5u l=15.27u
-XR2 T2 T1 VSS rppd w=5u l=15.27u
-XR1 T1 VSS VSS rppd w=5u l=15.27u
+* VREF ladder, 12 units of 0.4 kOhm (250 uA at 1.2 V)
+* The unit sets the 1.17 kOhm source resistance at the 5/12 tap, which with the 16.6 pF of
+* decoupling filters supply ripple and settles what the boost leaves. Each read takes about
+* 50 fC from VREF on the drawn array, and at 2.3 kOhm with 8.3 pF the droop of back-to-back
+* reads and the step of each read came to 19 mV. The top unit is short by the header drop.
+* Each unit is 10 um wide, since at 2 um the units' mismatch gave the 5/12 tap a sigma of
+* 0.75 mV (ratio error up to 2.3 mV in 10 samples at tt).
+XR12 TOP T11 VSS rppd w=10u l=13.82u
+XR11 T11 T10 VSS rppd w=10u l=15.27u
+XR10 T10 T9 VSS rppd w=10u l=15.27u
+XR9 T9 T8 VSS rppd w=10u l=15.27u
+XR8 T8 T7 VSS rppd w=10u l=15.27u
+XR7 T7 T6 VSS rppd w=10u l=15.27u
+XR6 T6 T5 VSS rppd w=10u l=15.27u
+XR5 T5 T4 VSS rppd w=10u l=15.27u
+XR4 T4 T3 VSS rppd w=10u l=15.27u
+XR3 T3 T2 VSS rppd w=10u l=15.27u
+XR2 T2 T1 VSS rppd w=10u l=15.27u
+XR1 T1 VSS VSS rppd w=10u l=15.27u
 
 * VBIAS string, 12 units of 2 kOhm (50 uA), tapped at 1, 2 and 4 units
 * VBIAS has its own string because it takes about 0.5 pC from its tap in every cancel 1 and
@@ -122,30 +124,30 @@ XIBH_N HEADB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * windows the boost ladder sits at VDD. Its switches then see VREF and VBIAS as their sources
 * and are off by 0.1 to 0.5 V. Idling at ground instead, the 128 um of switches on VREF would
 * leak about 2 uA out of it at ff_hot (15 nA/um at 0.45 V), some 5 mV of VREF error.
-* The header is sized for leakage first: 128 um at L = 0.2 um (2.3 times less leakage than
-* 0.13 um for the same on-resistance) drops about 30 mV at 1.25 mA and leaks about 0.2 uA at
-* ff_hot in power-down. The footer, 64 um, drops about 12 mV.
-XBHEAD BTOP HEADB VDD VDD sg13_lv_pmos w=128u l=0.2u ng=16
-XBFOOT BBOT FOOT VSS VSS sg13_lv_nmos w=64u l=0.13u ng=16
+* The header is sized for leakage first: 256 um at L = 0.2 um (2.3 times less leakage than
+* 0.13 um for the same on-resistance) drops about 30 mV at 2.5 mA and leaks about 0.4 uA at
+* ff_hot in power-down. The footer, 128 um, drops about 12 mV.
+XBHEAD BTOP HEADB VDD VDD sg13_lv_pmos w=256u l=0.2u ng=32
+XBFOOT BBOT FOOT VSS VSS sg13_lv_nmos w=128u l=0.13u ng=32
 
-* boost ladder, 12 units of 80 Ohm (1.25 mA at 1.2 V while BOOST is high)
+* boost ladder, 12 units of 40 Ohm (2.5 mA at 1.2 V while BOOST is high)
 * Every unit has one geometry, as in the main ladder, so the two ladders keep the same ratios
 * over the corners. With VBIAS charged from the same string, the 5/12 tap brings VREF within a few millivolts in
 * 20 ns at ss_cold. The bottom unit is short by the footer drop. The top unit is short by the
 * header drop and by another 8 Ohm, which sets every tap 0.9% above the main ladder's, so
 * VREF arrives at BOOST fall near its final value rather than 4 mV short of it.
-XBR12 BTOP BT11 VSS rppd w=20u l=3.35u
-XBR11 BT11 BT10 VSS rppd w=20u l=5.96u
-XBR10 BT10 BT9 VSS rppd w=20u l=5.96u
-XBR9 BT9 BT8 VSS rppd w=20u l=5.96u
-XBR8 BT8 BT7 VSS rppd w=20u l=5.96u
-XBR7 BT7 BT6 VSS rppd w=20u l=5.96u
-XBR6 BT6 BT5 VSS rppd w=20u l=5.96u
-XBR5 BT5 BT4 VSS rppd w=20u l=5.96u
-XBR4 BT4 BT3 VSS rppd w=20u l=5.96u
-XBR3 BT3 BT2 VSS rppd w=20u l=5.96u
-XBR2 BT2 BT1 VSS rppd w=20u l=5.96u
-XBR1 BT1 BBOT VSS rppd w=20u l=5.18u
+XBR12 BTOP BT11 VSS rppd w=40u l=3.35u
+XBR11 BT11 BT10 VSS rppd w=40u l=5.96u
+XBR10 BT10 BT9 VSS rppd w=40u l=5.96u
+XBR9 BT9 BT8 VSS rppd w=40u l=5.96u
+XBR8 BT8 BT7 VSS rppd w=40u l=5.96u
+XBR7 BT7 BT6 VSS rppd w=40u l=5.96u
+XBR6 BT6 BT5 VSS rppd w=40u l=5.96u
+XBR5 BT5 BT4 VSS rppd w=40u l=5.96u
+XBR4 BT4 BT3 VSS rppd w=40u l=5.96u
+XBR3 BT3 BT2 VSS rppd w=40u l=5.96u
+XBR2 BT2 BT1 VSS rppd w=40u l=5.96u
+XBR1 BT1 BBOT VSS rppd w=40u l=5.18u
 
 * boost switch gates on the VREF side
 * Each switch gate is BOOST and the buffered tap select. Its dummy's gate is the NOR of the
@@ -158,8 +160,8 @@ XGV0A GVB0 BOOSTD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XGV0B GVB0 VG0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XGV0C GVB0 BOOSTD GVX0 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XGV0D GVX0 VG0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XGV0P GV0 GVB0 VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1
-XGV0N GV0 GVB0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XGV0P GV0 GVB0 VDD VDD sg13_lv_pmos w=4u l=0.2u ng=1
+XGV0N GV0 GVB0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XGV0Q GVQ0 GV0 VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1
 XGV0R GVD0 ENB GVQ0 VDD sg13_lv_pmos w=2u l=0.2u ng=1
 XGV0M GVD0 GV0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -168,8 +170,8 @@ XGV1A GVB1 BOOSTD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XGV1B GVB1 VG1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XGV1C GVB1 BOOSTD GVX1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XGV1D GVX1 VG1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XGV1P GV1 GVB1 VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1
-XGV1N GV1 GVB1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XGV1P GV1 GVB1 VDD VDD sg13_lv_pmos w=4u l=0.2u ng=1
+XGV1N GV1 GVB1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XGV1Q GVQ1 GV1 VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1
 XGV1R GVD1 ENB GVQ1 VDD sg13_lv_pmos w=2u l=0.2u ng=1
 XGV1M GVD1 GV1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -178,8 +180,8 @@ XGV2A GVB2 BOOSTD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XGV2B GVB2 VG2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XGV2C GVB2 BOOSTD GVX2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XGV2D GVX2 VG2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XGV2P GV2 GVB2 VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1
-XGV2N GV2 GVB2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XGV2P GV2 GVB2 VDD VDD sg13_lv_pmos w=4u l=0.2u ng=1
+XGV2N GV2 GVB2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XGV2Q GVQ2 GV2 VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1
 XGV2R GVD2 ENB GVQ2 VDD sg13_lv_pmos w=2u l=0.2u ng=1
 XGV2M GVD2 GV2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -188,29 +190,29 @@ XGV3A GVB3 BOOSTD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XGV3B GVB3 VG3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XGV3C GVB3 BOOSTD GVX3 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XGV3D GVX3 VG3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XGV3P GV3 GVB3 VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1
-XGV3N GV3 GVB3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XGV3P GV3 GVB3 VDD VDD sg13_lv_pmos w=4u l=0.2u ng=1
+XGV3N GV3 GVB3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XGV3Q GVQ3 GV3 VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1
 XGV3R GVD3 ENB GVQ3 VDD sg13_lv_pmos w=2u l=0.2u ng=1
 XGV3M GVD3 GV3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XGV3S GVD3 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * boost switches to VREF, taps 1 2 3 5
-* The 5/12 switch is about 70 Ohm at ss_cold, well below the 250 Ohm the boost ladder shows
+* The 5/12 switch is about 35 Ohm at ss_cold, well below the 125 Ohm the boost ladder shows
 * at that tap. The lower taps have more overdrive and need less width.
-XSBV0 BT1 GV0 VREF VSS sg13_lv_nmos w=16u l=0.3u ng=4
-XSBV1 BT2 GV1 VREF VSS sg13_lv_nmos w=16u l=0.3u ng=4
-XSBV2 BT3 GV2 VREF VSS sg13_lv_nmos w=32u l=0.3u ng=8
-XSBV3 BT5 GV3 VREF VSS sg13_lv_nmos w=64u l=0.3u ng=16
+XSBV0 BT1 GV0 VREF VSS sg13_lv_nmos w=32u l=0.3u ng=8
+XSBV1 BT2 GV1 VREF VSS sg13_lv_nmos w=32u l=0.3u ng=8
+XSBV2 BT3 GV2 VREF VSS sg13_lv_nmos w=64u l=0.3u ng=16
+XSBV3 BT5 GV3 VREF VSS sg13_lv_nmos w=128u l=0.3u ng=32
 
 * dummies on VREF
 * Half width, since a closing switch leaves about half its channel on each side. The step at
 * BOOST fall is then about 1 mV at ss_cold, 2.5 mV at tt and 4.4 mV at ff_hot, against 5, 9
 * and 14 mV without them, since the tap side takes less than half where the overdrive is high.
-XDBV0 VREF GVD0 VREF VSS sg13_lv_nmos w=8u l=0.3u ng=2
-XDBV1 VREF GVD1 VREF VSS sg13_lv_nmos w=8u l=0.3u ng=2
-XDBV2 VREF GVD2 VREF VSS sg13_lv_nmos w=16u l=0.3u ng=4
-XDBV3 VREF GVD3 VREF VSS sg13_lv_nmos w=32u l=0.3u ng=8
+XDBV0 VREF GVD0 VREF VSS sg13_lv_nmos w=16u l=0.3u ng=4
+XDBV1 VREF GVD1 VREF VSS sg13_lv_nmos w=16u l=0.3u ng=4
+XDBV2 VREF GVD2 VREF VSS sg13_lv_nmos w=32u l=0.3u ng=8
+XDBV3 VREF GVD3 VREF VSS sg13_lv_nmos w=64u l=0.3u ng=16
 
 * boost switch gates on the VBIAS side
 XGB1A GBB1 BOOSTD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
@@ -261,11 +263,10 @@ XDBB3 VBIAS GBD3 VBIAS VSS sg13_lv_nmos w=16u l=0.3u ng=4
 XPKR VREF PARK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XPKB VBIAS PARK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-* VREF decoupling, 7 x 1.18 pF
-* The columns take 40 to 50 fC from VREF when BLS and RFS move onto it in C2A, and
-* 8.3 pF holds the step to about 6 mV, so VREF at the RFS opening stays within 3 mV of its
-* mean over the read. There is no series resistor, since it would slow the recovery after
-* each step, and the tap resistance with this capacitance filters supply ripple on its own.
+* VREF decoupling, 14 x 1.18 pF
+* The columns take about 50 fC from VREF in C2A, and 16.6 pF holds the step to about 3 mV.
+* There is no series resistor, since it would slow the recovery after each step, and the tap
+* resistance with this capacitance filters supply ripple on its own.
 XCR1 VREF VSS cap_cmim w=28u l=28u
 XCR2 VREF VSS cap_cmim w=28u l=28u
 XCR3 VREF VSS cap_cmim w=28u l=28u
@@ -273,6 +274,13 @@ XCR4 VREF VSS cap_cmim w=28u l=28u
 XCR5 VREF VSS cap_cmim w=28u l=28u
 XCR6 VREF VSS cap_cmim w=28u l=28u
 XCR7 VREF VSS cap_cmim w=28u l=28u
+XCR8 VREF VSS cap_cmim w=28u l=28u
+XCR9 VREF VSS cap_cmim w=28u l=28u
+XCR10 VREF VSS cap_cmim w=28u l=28u
+XCR11 VREF VSS cap_cmim w=28u l=28u
+XCR12 VREF VSS cap_cmim w=28u l=28u
+XCR13 VREF VSS cap_cmim w=28u l=28u
+XCR14 VREF VSS cap_cmim w=28u l=28u
 
 * VBIAS decoupling, 6 x 1.18 pF
 * The first cancel 1 after an idle spell pulls VBIAS down by up to 80 mV. More capacitance

@@ -1,9 +1,9 @@
 # sa_array in Magic: eight abutting columns of bl_switch, sa_column and out_latch
 #
-# Each column is one strip of devices stacked bottom to top, with vertical Metal3 tracks on
-# its right, one for each net, and Metal2 stubs from every terminal to its track. Phase
-# lines, VREF, VBIAS and the supplies run along the row as Metal4 straps, and the two
-# offset-storage capacitors sit side by side at the top of the column.
+# Each column is a stack of device rows with Metal2 channels between them. A row's gates
+# reach one channel and its diffusions the other, Metal3 joins a net's pieces in different
+# channels, and the phase lines, VREF and VBIAS run along the row as whole tracks. The two
+# offset-storage capacitors sit side by side between the amplifier and the switches.
 
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sa_array.tcl

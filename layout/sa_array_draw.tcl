@@ -19,45 +19,50 @@ box values 0 0 0 0
 set columns 8
 
 # geometry, um
-set tap_x 0.7
-set device_x 1.9
-set track_x0 3.0
-set track_pitch 0.5
+set device_gap 0.3
 set track_width 0.2
-set stub_width 0.2
-set slot_gap 0.3
-set well_gap 0.7
+set channel_margin 0.45
+set rail_inset 0.3
+set edge_clear 0.45
 
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
+# Every shape of the column is painted through here, so that the spacing check at the end
+# sees the net of each piece of metal
+set shapes {}
+proc rect {layer x1 y1 x2 y2 {net ""}} {
+    global shapes
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
+    if {$net ne ""} {
+        lappend shapes [list $layer $net [grid $x1] [grid $y1] [grid $x2] [grid $y2]]
+    }
 }
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+proc square {layer x y half {net ""}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $net
 }
 
-# device cells from the kit's generators
+# ---- device cells ----
+
 # The generators' own vias break the Metal2 spacing and area rules on small devices, so
-# the cells are drawn without vias and with the top gate contact only. The vias are
-# added per slot below, where the lane under the device stays free for the left terminal.
+# the cells are drawn without vias, with the gate contact on the side the row asks for.
 array set device_geometry {}
 
-proc device_cell {type w l} {
+proc device_cell {type w l side} {
     global device_geometry out
-    set name [format "%s_w%03d_l%03d" [string map {sg13_lv_ ""} $type] \
-        [expr {round($w * 100)}] [expr {round($l * 100)}]]
+    set name [format "%s_w%03d_l%03d_%s" [string map {sg13_lv_ ""} $type] \
+        [expr {round($w * 100)}] [expr {round($l * 100)}] [string index $side 0]]
     if {[info exists device_geometry($name)]} {
         return $name
     }
+    set top [expr {$side eq "up"}]
     load $name
     box values 0 0 0 0
-    set parameters [dict merge [sg13g2::${type}_defaults] \
-        [list w $w l $l nf 1 m 1 topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]]
+    set parameters [dict merge [sg13g2::${type}_defaults] [list w $w l $l nf 1 m 1 \
+        topc $top botc [expr {!$top}] guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]]
     set parameters [sg13g2::${type}_check $parameters]
     sg13g2::${type}_draw $parameters
     save $name
@@ -65,19 +70,17 @@ proc device_cell {type w l} {
     return $name
 }
 
-# Reads the cell back: the Metal1 of the two diffusion terminals and of the gate contact,
-# and the cell's vertical extent, in um
+# Metal1 of the two diffusion terminals and of the gate contact, the diffusion's extent and
+# the extent of everything but the well, read back from the cell, in um
 proc measure_device {path} {
     set file [open $path]
     set text [read $file]
     close $file
-    set scale 0.005
     set layer ""
-    set ylo 1e9
-    set yhi -1e9
-    foreach group {left right gate} { set box($group) {1e9 1e9 -1e9 -1e9} }
-    set rects {}
-    set gate_bottom 1e9
+    set extent {1e9 1e9 -1e9 -1e9}
+    set diffusion {1e9 1e9 -1e9 -1e9}
+    set contact {1e9 1e9 -1e9 -1e9}
+    set metal {}
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
@@ -85,446 +88,40 @@ proc measure_device {path} {
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             continue
         }
-        if {$layer eq "checkpaint"} { continue }
-        foreach v {x1 y1 x2 y2} { set $v [expr {[set $v] * $scale}] }
-        set ylo [expr {min($ylo, $y1)}]
-        set yhi [expr {max($yhi, $y2)}]
-        if {$layer eq "polycont"} {
-            set gate_bottom [expr {min($gate_bottom, $y1)}]
+        if {$layer in {checkpaint nwell}} { continue }
+        set r [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        set extent [merge_box $extent $r]
+        if {$layer in {ndiff pdiff nmos pmos ndiffc pdiffc}} {
+            set diffusion [merge_box $diffusion $r]
         }
-        if {$layer in {metal1 polycont ndiffc pdiffc}} {
-            lappend rects [list $x1 $y1 $x2 $y2]
+        if {$layer eq "polycont"} {
+            set contact [merge_box $contact $r]
+        }
+        if {$layer in {metal1 ndiffc pdiffc polycont}} {
+            lappend metal $r
         }
     }
-
-    # Metal1 level with the poly contact is the gate's, the rest the terminals'
-    foreach r $rects {
+    foreach group {left right gate} { set box($group) {1e9 1e9 -1e9 -1e9} }
+    foreach r $metal {
         lassign $r x1 y1 x2 y2
-        if {$y2 > $gate_bottom - 0.06} {
+        if {$y1 >= [lindex $contact 1] - 0.01 && $y2 <= [lindex $contact 3] + 0.01} {
             set group gate
         } elseif {$x1 + $x2 < 0} {
             set group left
         } else {
             set group right
         }
-        lassign $box($group) a b c d
-        set box($group) [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
-            [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+        set box($group) [merge_box $box($group) $r]
     }
-
-    # via lanes: gate above its contact, right terminal below the gate, left one lowest
-    lassign $box(gate) gx1 gy1 gx2 gy2
-    lassign $box(right) rx1 ry1 rx2 ry2
-    set gate_lane [expr {$gy2 + 0.05}]
-    set right_lane [expr {min($gate_lane - 0.45, $ry2 - 0.15)}]
-    set left_lane [expr {$right_lane - 0.45}]
-    set yhi [expr {max($yhi, $gy2 + 0.2)}]
-    set ylo [expr {min($ylo, $left_lane - 0.15)}]
-    return [list left $box(left) right $box(right) gate $box(gate) ylo $ylo yhi $yhi \
-        gate_lane $gate_lane right_lane $right_lane left_lane $left_lane]
+    return [list left $box(left) right $box(right) gate $box(gate) \
+        diffusion $diffusion extent $extent]
 }
 
-# column netlist by well region, bottom to top
-# Each row: instance type w l left right gate, where left and right are the two diffusion
-# terminals. Rows named D are dummies, tied whole to one supply, which LVS drops. The input
-# pair and the latch NMOS pair are split in halves and placed ABBA.
-set regions {
-    n {
-        XMON  n 0.74 0.13 DOUT VSS QB
-        XMRN  n 0.3 0.13 RSTB VSS LATRST
-        XMR3  n 0.8 0.13 NR2 VSS RSTB
-        XMR2  n 0.8 0.13 NR1 NR2 Q
-        XMR1  n 0.8 0.13 QB NR1 CLRB
-        XMQ2  n 0.5 0.13 NQ1 VSS QB
-        XMQ1  n 0.5 0.13 Q NQ1 SETB
-        XMA1  n 0.8 0.13 SETB NA1 SAE
-        XMB1  n 0.8 0.13 CLRB NB1 SAE
-    }
-    p {
-        XMOP  p 1.12 0.13 DOUT VDD QB
-        XMRP  p 0.5 0.13 RSTB VDD LATRST
-        XMR6  p 0.4 0.13 QB VDD RSTB
-        XMR5  p 0.4 0.13 QB VDD Q
-        XMQ4  p 0.4 0.13 Q VDD QB
-        XMR4  p 0.4 0.13 QB VDD CLRB
-        XMQ3  p 0.6 0.13 Q VDD SETB
-        XMA4  p 0.4 0.13 SETB VDD SAE
-        XMB4  p 0.4 0.13 CLRB VDD SAE
-    }
-    n {
-        XMA2  n 0.8 0.13 NA1 VSS ON
-        XMB2  n 0.8 0.13 NB1 VSS OBN
-        XMS1N n 0.3 0.13 ON VSS OUT
-        XMS2N n 0.3 0.13 OBN VSS OUTB
-    }
-    p {
-        XMS1P p 0.3 0.5 ON VDD OUT
-        XMS2P p 0.3 0.5 OBN VDD OUTB
-        XMA5  p 0.4 0.13 SETB VDD ON
-        XMB5  p 0.4 0.13 CLRB VDD OBN
-        XMPO  p 0.5 0.13 OUT VDD PREOB
-        XMPOB p 0.5 0.13 OUTB VDD PREOB
-        XMEP  p 0.6 0.25 OUT OUTB CANB
-        DP1   p 0.6 0.2 VDD VDD VDD
-        XMP1  p 0.6 0.2 OUT PS OUTB
-        XMP2  p 0.6 0.2 OUTB PS OUT
-        DP2   p 0.6 0.2 VDD VDD VDD
-        XMPS  p 2.0 0.13 PS VDD CAN
-    }
-    n {
-        XMEN  n 0.3 0.5 OUT OUTB CAN
-        DN1   n 0.5 0.2 VSS VSS VSS
-        XMN1A n 0.5 0.2 OUT X OUTB
-        XMN2A n 0.5 0.2 OUTB Y OUT
-        XMN2B n 0.5 0.2 OUTB Y OUT
-        XMN1B n 0.5 0.2 OUT X OUTB
-        DN2   n 0.5 0.2 VSS VSS VSS
-        XMF   n 2.0 0.13 COM VSS SAE
-        XMFH  n 1.0 0.13 COM VSS PREIB
-        DN3   n 0.5 0.25 VSS VSS VSS
-        XMN3A n 0.5 0.25 X COM IN
-        XMN4A n 0.5 0.25 Y COM INB
-        XMN4B n 0.5 0.25 Y COM INB
-        XMN3B n 0.5 0.25 X COM IN
-        DN4   n 0.5 0.25 VSS VSS VSS
-        XMDB  n 0.3 0.5 IN X CAN
-        XMDR  n 0.3 0.5 INB Y CAN
-        XMKB  n 0.5 0.5 IN IN SAE
-        XMKR  n 0.5 0.5 INB INB SAE
-        XMDN  n 0.4 0.35 RFS VREF VSS
-        XMRRN n 0.4 0.35 RFS VREF REFR
-        XMBR  n 1.0 0.35 RFS VBIAS BIAS
-        XMBB  n 1.0 0.35 BLS VBIAS BIAS
-        XMRBN n 0.4 0.35 BLS VREF REFB
-        XMIN  n 0.4 0.35 BLS BL ISO
-    }
-    p {
-        XMPI  p 0.5 0.13 IN VDD PREIB
-        XMPIB p 0.5 0.13 INB VDD PREIB
-        XMIP  p 1.5 0.25 BLS BL ISOB
-        XMRBP p 0.7 0.25 BLS VREF REFBB
-        XMRRP p 1.5 0.25 RFS VREF REFRB
-        XMDP  p 0.7 0.25 RFS VREF VDD
-    }
+proc merge_box {a b} {
+    lassign $a a1 a2 a3 a4
+    lassign $b b1 b2 b3 b4
+    return [list [expr {min($a1, $b1)}] [expr {min($a2, $b2)}] [expr {max($a3, $b3)}] [expr {max($a4, $b4)}]]
 }
-
-# Metal4 straps along the row in two bands, bottom to top: name width
-# The amplifier's lines run over its PMOS and the switches' lines just under the switches,
-# which keeps the tracks down to the gates short. Supply straps keep the phase lines away
-# from VREF and VBIAS.
-set amplifier_straps {
-    VDD 1.0 LATRST 0.3 SAE 0.3 PREIB 0.3 PREOB 0.3 CAN 0.3 CANB 0.3 VSS 1.0
-}
-set switch_straps {
-    VDD 1.0 BIAS 0.3 REFR 0.3 REFRB 0.3 REFB 0.3 REFBB 0.3 ISO 0.3 ISOB 0.3
-    VSS 1.0 VREF 2.0 VSS 1.0 VBIAS 2.0 VSS 1.0
-}
-set strap_space 0.5
-
-# Fixed tracks: the amplifier's pairs nearest the devices, and VREF and VBIAS between supply
-# tracks. BLS and RFS take two tracks above the amplifier, so that their stubs stay short.
-# Each fixed net keeps the tracks beside it empty wherever it runs, so no phase line runs
-# beside it. Other nets share the free tracks.
-set fixed_tracks {
-    0 VSS 2 OUT 4 OUTB 6 IN 8 INB 10 X 12 Y 14 VDD
-    18 VSS 19 VREF 20 VSS 21 VBIAS 22 VSS 1 BLS 3 RFS
-}
-
-# ---- slots ----
-
-set slots {}
-set y 1.2
-set region_spans {}
-foreach {kind rows} $regions {
-    set start $y
-    set supply [expr {$kind eq "n" ? "VSS" : "VDD"}]
-    set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-
-    # tap tie at the start of the region
-    set y [expr {$y + 0.1}]
-    lappend slots [list tie $supply $y]
-    set top [expr {$y + 0.1}]
-
-    foreach {name - w l left right gate} $rows {
-        set cell [device_cell $type $w $l]
-        set geometry $device_geometry($cell)
-        set center [expr {$top + $slot_gap - [dict get $geometry ylo]}]
-        lappend slots [list device $name $cell $center $left $right $gate]
-        set top [expr {$center + [dict get $geometry yhi]}]
-    }
-
-    set y [expr {$top + $slot_gap + 0.1}]
-    lappend slots [list tie $supply $y]
-    set y [expr {$y + 0.1 + 0.3}]
-    lappend region_spans [list $kind $start $y]
-    set y [expr {$y + $well_gap}]
-}
-set devices_top $y
-
-# ---- column cell ----
-
-load sa_array_column
-box values 0 0 0 0
-
-# the points that each net's track must reach
-array set net_points {}
-proc touch {net y} {
-    global net_points
-    lappend net_points($net) $y
-}
-
-set stubs {}
-foreach slot $slots {
-    if {[lindex $slot 0] eq "tie"} {
-        lassign $slot - supply y
-        lappend stubs [list $supply $tap_x $y]
-        touch $supply $y
-        continue
-    }
-    lassign $slot - name cell center left_net right_net gate_net
-    getcell $cell child 0 0 parent ${device_x}um [grid $center]um
-    identify $name
-    set geometry $device_geometry($cell)
-    dict with geometry {}
-
-    # gate contact Metal1 raised to its via
-    lassign $gate gx1 gy1 gx2 gy2
-    rect metal1 [expr {$device_x + $gx1}] [expr {$center + $gy1}] \
-        [expr {$device_x + $gx2}] [expr {$center + $gy2 + 0.2}]
-
-    # terminal Metal1 run down to the vias, at least 0.36 um tall for its area
-    foreach side {right left} {
-        lassign [set $side] x1 y1 x2 y2
-        set lane [set ${side}_lane]
-        set bottom [expr {min($y1, $lane - 0.15, $y2 - 0.36)}]
-        rect metal1 [expr {$device_x + $x1}] [expr {$center + $bottom}] \
-            [expr {$device_x + $x2}] [expr {$center + $y2}]
-    }
-
-    foreach {net side} [list $gate_net gate $right_net right $left_net left] {
-        lassign [set $side] x1 y1 x2 y2
-        set x [expr {$device_x + ($x1 + $x2) / 2.0}]
-        set y [expr {$center + [set ${side}_lane]}]
-        square via1 $x $y 0.1
-        lappend stubs [list $net $x $y]
-        touch $net $y
-    }
-}
-
-# capacitor row
-set cap_bottom [expr {$devices_top + 2.4}]
-set cap_size 6.3
-set cap_left_x 1.0
-set cap_right_x [expr {$cap_left_x + $cap_size + 1.0}]
-set cap_top [expr {$cap_bottom + $cap_size}]
-set column_top [expr {$cap_top + 0.6}]
-
-proc band {straps bottom} {
-    global strap_space
-    set entries {}
-    set y $bottom
-    foreach {net width} $straps {
-        lappend entries [list $net $y [expr {$y + $width}]]
-        set y [expr {$y + $width + $strap_space}]
-    }
-    return $entries
-}
-proc band_height {straps} {
-    global strap_space
-    set height [expr {-$strap_space}]
-    foreach {net width} $straps {
-        set height [expr {$height + $width + $strap_space}]
-    }
-    return $height
-}
-foreach slot $slots {
-    if {[lindex $slot 0] eq "device" && [lindex $slot 1] eq "XMDN"} {
-        set switches_bottom [lindex $slot 3]
-    }
-}
-set strap_y [concat \
-    [band $amplifier_straps [expr {[lindex [lindex $region_spans 3] 1] + 0.5}]] \
-    [band $switch_straps [expr {$switches_bottom - 1.5 - [band_height $switch_straps]}]]]
-
-# bus nets meet their strap; every strap of a supply is tapped
-foreach entry $strap_y {
-    lassign $entry net y1 y2
-    touch $net [expr {($y1 + $y2) / 2.0}]
-}
-
-# ports at the column's edges and the capacitor stacks
-touch BL $column_top
-touch DOUT 0.0
-set stack_bottom [expr {$cap_bottom - 2.15}]
-set jog_y [expr {$stack_bottom - 0.6}]
-set rfs_via [expr {$cap_bottom - 2.85}]
-foreach net {BLS IN} {
-    touch $net $stack_bottom
-    touch $net [expr {$cap_bottom - 0.9}]
-}
-touch RFS $rfs_via
-touch INB $jog_y
-
-# ---- track assignment ----
-
-proc span {net} {
-    global net_points
-    set points [lsort -real $net_points($net)]
-    return [list [lindex $points 0] [lindex $points end]]
-}
-
-# occupied intervals of each track; supply tracks run the whole column
-array set track_of {}
-array set occupied {}
-proc occupy {index y1 y2} {
-    global occupied
-    lappend occupied($index) [list [expr {$y1 - 0.5}] [expr {$y2 + 0.5}]]
-}
-proc fits {index y1 y2} {
-    global occupied
-    if {![info exists occupied($index)]} { return 1 }
-    foreach interval $occupied($index) {
-        lassign $interval a b
-        if {$y1 < $b && $y2 > $a} { return 0 }
-    }
-    return 1
-}
-
-array set fixed_at {}
-foreach {index net} $fixed_tracks {
-    lappend fixed_at($index) $net
-}
-
-set shields {}
-foreach {index net} $fixed_tracks {
-    if {$net in {BLS RFS}} { continue }
-    if {$net in {VSS VDD}} {
-        occupy $index -1e9 1e9
-        if {[info exists track_of($net)]} {
-            lappend shields [list $net $index]
-            continue
-        }
-    } else {
-        occupy $index {*}[span $net]
-    }
-    set track_of($net) $index
-}
-
-# BLS and RFS first, since they share tracks with the reserved space of other nets
-foreach {index net} $fixed_tracks {
-    if {$net ni {BLS RFS}} { continue }
-    lassign [span $net] y1 y2
-    if {![fits $index $y1 $y2]} {
-        error "$net does not fit on track $index"
-    }
-    occupy $index $y1 $y2
-    set track_of($net) $index
-}
-
-# the tracks beside each fixed net stay empty wherever it runs
-foreach {index net} $fixed_tracks {
-    if {$net in {VSS VDD}} { continue }
-    foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
-        if {[info exists fixed_at($neighbour)] && ("VSS" in $fixed_at($neighbour) || "VDD" in $fixed_at($neighbour))} {
-            continue
-        }
-        occupy $neighbour {*}[span $net]
-    }
-}
-
-# first fit of the other nets, the output latch's inputs first, then by number of stubs
-set others {}
-foreach net [array names net_points] {
-    if {[info exists track_of($net)]} { continue }
-    set weight [llength $net_points($net)]
-    if {$net in {ON OBN}} { set weight 1000 }
-    lappend others [list $net $weight]
-}
-foreach entry [lsort -integer -decreasing -index 1 [lsort -index 0 $others]] {
-    set net [lindex $entry 0]
-    lassign [span $net] y1 y2
-    set index 0
-    while {![fits $index $y1 $y2]} { incr index }
-    occupy $index $y1 $y2
-    set track_of($net) $index
-}
-
-set track_count 0
-foreach index [array names occupied] {
-    set track_count [expr {max($track_count, $index + 1)}]
-}
-proc track_x {index} {
-    global track_x0 track_pitch
-    return [expr {$track_x0 + $index * $track_pitch}]
-}
-set pitch [expr {max([track_x $track_count] + 0.25, $cap_right_x + $cap_size + 1.0)}]
-set pitch [grid [expr {ceil($pitch / 0.1) * 0.1}]]
-
-# ---- tracks, stubs and vias ----
-
-set half [expr {$track_width / 2.0}]
-foreach net [array names net_points] {
-    set x [track_x $track_of($net)]
-    set points [lsort -real $net_points($net)]
-    set y1 [lindex $points 0]
-    set y2 [lindex $points end]
-    if {$net in {VSS VDD}} {
-        set y1 0.0
-        set y2 $column_top
-    }
-    rect metal3 [expr {$x - $half}] [expr {$y1 - 0.15}] [expr {$x + $half}] [expr {$y2 + 0.15}]
-}
-foreach shield $shields {
-    lassign $shield net index
-    set x [track_x $index]
-    rect metal3 [expr {$x - $half}] 0.0 [expr {$x + $half}] $column_top
-}
-
-foreach stub $stubs {
-    lassign $stub net x y
-    set tx [track_x $track_of($net)]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - $stub_width / 2.0}] [expr {$tx + 0.15}] [expr {$y + $stub_width / 2.0}]
-    square via2 $tx $y 0.1
-}
-
-# ---- wells and taps ----
-
-foreach span $region_spans {
-    lassign $span kind y1 y2
-    rect metal1 [expr {$tap_x - 0.15}] [expr {$y1 - 0.1}] [expr {$tap_x + 0.15}] [expr {$y2 + 0.1}]
-    if {$kind eq "p"} {
-        rect nwell 0.2 $y1 [expr {$device_x + 1.1}] $y2
-        rect nsc [expr {$tap_x - 0.15}] [expr {$y1 + 0.35}] [expr {$tap_x + 0.15}] [expr {$y2 - 0.35}]
-        rect nsd [expr {$tap_x - 0.22}] [expr {$y1 + 0.28}] [expr {$tap_x + 0.22}] [expr {$y2 - 0.28}]
-    } else {
-        rect psc [expr {$tap_x - 0.15}] [expr {$y1 + 0.1}] [expr {$tap_x + 0.15}] [expr {$y2 - 0.1}]
-        rect psd [expr {$tap_x - 0.22}] [expr {$y1 + 0.03}] [expr {$tap_x + 0.22}] [expr {$y2 - 0.03}]
-    }
-}
-foreach slot $slots {
-    if {[lindex $slot 0] ne "tie"} { continue }
-    set y [lindex $slot 2]
-    square via1 $tap_x $y 0.1
-}
-
-# ---- straps ----
-
-foreach entry $strap_y {
-    lassign $entry net y1 y2
-    rect metal4 0 $y1 $pitch $y2
-}
-foreach entry $strap_y {
-    lassign $entry net y1 y2
-    set y [expr {($y1 + $y2) / 2.0}]
-    square via3 [track_x $track_of($net)] $y 0.1
-    foreach shield $shields {
-        if {[lindex $shield 0] eq $net} {
-            square via3 [track_x [lindex $shield 1]] $y 0.1
-        }
-    }
-}
-
-# ---- offset-storage capacitors ----
 
 proc cap_cell {w l} {
     set name [format "cmim_w%03d_l%03d" [expr {round($w * 100)}] [expr {round($l * 100)}]]
@@ -536,63 +133,822 @@ proc cap_cell {w l} {
     save $name
     return $name
 }
+
+# ---- floor plan ----
+
+# The column from bottom to top: channels of Metal2 tracks and rows of devices, with the
+# offset-storage capacitors between the amplifier and the switches. A row's gate contacts
+# face one channel and its diffusion contacts the other. Row entries are instance w l left
+# right gate. Rows named D are dummies, tied whole to one supply, which LVS drops. The
+# input pair and the latch NMOS pair are split in halves and placed ABBA, and the PMOS source
+# switch is split across the two ends of its row.
+#
+# A channel lists its tracks from the bottom. A name takes a track of its own, a braced group
+# shares one, gap leaves one empty, and below, both and above pack the rest by where their
+# terminals come from, so that a Metal1 lead from one row never runs past a via of the other
+# row's net.
+set floor_plan {
+    channel out_gates {LATRST gap above}
+    row latch_n n down {
+        XMON  0.74 0.13 DOUT VSS QB
+        XMQ2  0.5  0.13 VSS NQ1 QB
+        XMQ1  0.5  0.13 NQ1 Q SETB
+        XMA1  0.8  0.13 SETB NA1 SAE
+        XMA2  0.8  0.13 NA1 VSS ON
+        XMB2  0.8  0.13 VSS NB1 OBN
+        XMB1  0.8  0.13 NB1 CLRB SAE
+        XMR1  0.8  0.13 QB NR1 CLRB
+        XMR2  0.8  0.13 NR1 NR2 Q
+        XMR3  0.8  0.13 NR2 VSS RSTB
+        XMRN  0.3  0.13 VSS RSTB LATRST
+    }
+    channel out_nodes {VSS below both above VDD}
+    row latch_p p up {
+        XMOP  1.12 0.13 DOUT VDD QB
+        XMQ4  0.4  0.13 VDD Q QB
+        XMQ3  0.6  0.13 Q VDD SETB
+        XMA4  0.4  0.13 VDD SETB SAE
+        XMA5  0.4  0.13 SETB VDD ON
+        XMB5  0.4  0.13 VDD CLRB OBN
+        XMB4  0.4  0.13 CLRB VDD SAE
+        XMR4  0.4  0.13 VDD QB CLRB
+        XMR5  0.4  0.13 QB VDD Q
+        XMR6  0.4  0.13 VDD QB RSTB
+        XMRP  0.5  0.13 RSTB VDD LATRST
+    }
+    channel core_gates_p {below SAE gap VDD PREOB gap CAN gap CANB gap OUTB gap OUT}
+    row core_p p down {
+        XMPSA 1.0  0.13 VDD PS CAN
+        XMS1P 0.5  0.5  VDD ON OUT
+        XMPO  0.5  0.13 VDD OUT PREOB
+        DP1   0.6  0.2  VDD VDD VDD
+        XMP1  0.6  0.2  PS OUT OUTB
+        XMEP  0.6  0.25 OUT OUTB CANB
+        XMP2  0.6  0.2  OUTB PS OUT
+        DP2   0.6  0.2  VDD VDD VDD
+        XMPOB 0.5  0.13 OUTB VDD PREOB
+        XMS2P 0.5  0.5  OBN VDD OUTB
+        XMPSB 1.0  0.13 PS VDD CAN
+    }
+    channel core_nodes {VDD below gap OUT gap OUTB gap {ON OBN} above VSS}
+    row core_n n up {
+        XMS1N 0.5  0.13 VSS ON OUT
+        DN1   0.5  0.2  VSS VSS VSS
+        XMN1A 0.5  0.2  X OUT OUTB
+        XMN2A 0.5  0.2  Y OUTB OUT
+        XMEN  0.3  0.5  OUT OUTB CAN
+        XMN2B 0.5  0.2  OUTB Y OUT
+        XMN1B 0.5  0.2  OUT X OUTB
+        DN2   0.5  0.2  VSS VSS VSS
+        XMS2N 0.5  0.13 OBN VSS OUTB
+    }
+    channel core_gates_n {OUTB gap OUT gap VSS CAN gap SAE gap gap IN gap INB above}
+    row input_n n down {
+        XMF   2.0  0.13 VSS COM SAE
+        XMKB  0.5  0.5  IN IN SAE
+        XMDB  0.3  0.5  IN X CAN
+        DN3   0.5  0.25 VSS VSS VSS
+        XMN3A 0.5  0.25 COM X IN
+        XMN4A 0.5  0.25 COM Y INB
+        XMN4B 0.5  0.25 Y COM INB
+        XMN3B 0.5  0.25 X COM IN
+        DN4   0.5  0.25 VSS VSS VSS
+        XMDR  0.3  0.5  Y INB CAN
+        XMKR  0.5  0.5  INB INB SAE
+        XMFH  1.0  0.13 COM VSS PREIB
+    }
+    channel input_nodes {VSS below IN INB above VDD}
+    row input_p p up {
+        XMPI  0.5  0.13 VDD IN PREIB
+        XMPIB 0.5  0.13 INB VDD PREIB
+    }
+    channel input_gates {PREIB VDD}
+    capacitors
+    channel switch_gates_n {BIAS REFB ISO REFR VSS}
+    row switch_n n down {
+        XMIN  0.4  0.35 BL BLS ISO
+        XMRBN 0.4  0.35 VREF BLS REFB
+        XMBB  1.0  0.35 VBIAS BLS BIAS
+        XMBR  1.0  0.35 RFS VBIAS BIAS
+        XMDN  0.4  0.35 RFS VREF VSS
+        XMRRN 0.4  0.35 RFS VREF REFR
+    }
+    channel switch_nodes {VSS VBIAS {BLS RFS} VREF BL VDD}
+    row switch_p p up {
+        XMIP  1.5  0.25 BL BLS ISOB
+        XMRBP 0.7  0.25 VREF BLS REFBB
+        XMDP  0.7  0.25 RFS VREF VDD
+        XMRRP 1.5  0.25 RFS VREF REFRB
+    }
+    channel switch_gates_p {VDD REFBB ISOB REFRB}
+}
+
+# Lines along the row: each is a whole track of its channel, abutting from column to column
+set full_lines {
+    LATRST out_gates SAE core_gates_p PREOB core_gates_p CAN core_gates_p CANB core_gates_p
+    PREIB input_gates BIAS switch_gates_n REFB switch_gates_n ISO switch_gates_n
+    REFR switch_gates_n REFBB switch_gates_p ISOB switch_gates_p REFRB switch_gates_p
+    VREF switch_nodes VBIAS switch_nodes
+}
+set wide_lines {VREF 0.6 VBIAS 0.6}
+set supplies {VSS VDD}
+
+# ---- rows across the column ----
+
+proc tie_side {kind} {
+    return [expr {$kind eq "n" ? "VSS" : "VDD"}]
+}
+
+set entries {}
+set words $floor_plan
+set position 0
+while {$position < [llength $words]} {
+    set word [lindex $words $position]
+    switch -- $word {
+        channel {
+            lappend entries [list channel [lindex $words $position+1] [lindex $words $position+2]]
+            incr position 3
+        }
+        row {
+            lappend entries [list row {*}[lrange $words $position+1 $position+4]]
+            incr position 5
+        }
+        capacitors {
+            lappend entries [list capacitors capacitors]
+            incr position
+        }
+        default {
+            error "unknown floor plan entry $word"
+        }
+    }
+}
+
+# device cells and their widths
+array set row_devices {}
+set widest 0.0
+foreach entry $entries {
+    if {[lindex $entry 0] ne "row"} continue
+    lassign $entry - name kind side devices
+    set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set placed {}
+    set width 0.0
+    foreach {instance w l left right gate} $devices {
+        set cell [device_cell $type $w $l $side]
+        lassign [dict get $device_geometry($cell) extent] x1 - x2 -
+        lappend placed [list $instance $cell $left $right $gate $x1 $x2]
+        set width [expr {$width + $x2 - $x1 + $device_gap}]
+    }
+    set width [expr {$width - $device_gap}]
+    set row_devices($name) $placed
+    set widest [expr {max($widest, $width)}]
+}
+
+# A tie sits at the left end of every row, and each row's devices are centred on the column
+set tie_x 0.8
+set tie_clear [expr {$tie_x + 0.22 + $device_gap}]
+set cap_size 6.3
+set cap_space 1.0
+set pitch [expr {max($widest + 2.0 * $tie_clear, 2.0 * $cap_size + $cap_space + 2.0 * $edge_clear)}]
+set pitch [grid [expr {ceil($pitch / 0.1) * 0.1}]]
+set centre [expr {$pitch / 2.0}]
+
+# terminals: net channel from x row instance group, where from is the side of the channel
+# that the terminal's row is on
+set terminals {}
+array set row_x {}
+for {set i 0} {$i < [llength $entries]} {incr i} {
+    set entry [lindex $entries $i]
+    if {[lindex $entry 0] ne "row"} continue
+    lassign $entry - name kind side devices
+    set below_channel [lindex [lindex $entries $i-1] 1]
+    set above_channel [lindex [lindex $entries $i+1] 1]
+    if {$side eq "down"} {
+        set gate_channel $below_channel
+        set gate_from above
+        set diffusion_channel $above_channel
+        set diffusion_from below
+    } else {
+        set gate_channel $above_channel
+        set gate_from below
+        set diffusion_channel $below_channel
+        set diffusion_from above
+    }
+    set width 0.0
+    foreach device $row_devices($name) {
+        lassign $device instance cell left right gate x1 x2
+        set width [expr {$width + $x2 - $x1 + $device_gap}]
+    }
+    set x [expr {$centre - ($width - $device_gap) / 2.0}]
+    set placed {}
+    foreach device $row_devices($name) {
+        lassign $device instance cell left right gate x1 x2
+        set origin [expr {$x - $x1}]
+        lappend placed [list $instance $cell $origin $left $right $gate]
+        set geometry $device_geometry($cell)
+        foreach {net group channel from} [list $left left $diffusion_channel $diffusion_from \
+                $right right $diffusion_channel $diffusion_from $gate gate $gate_channel $gate_from] {
+            lassign [dict get $geometry $group] b1 b2 b3 b4
+            lappend terminals [list $net $channel $from [expr {$origin + ($b1 + $b3) / 2.0}] \
+                $name $instance $group]
+        }
+        set x [expr {$origin + $x2 + $device_gap}]
+    }
+    set row_x($name) $placed
+    lappend terminals [list [tie_side $kind] $diffusion_channel $diffusion_from $tie_x $name tie tie]
+}
+
+# ---- points fixed by the capacitors and the column's edges ----
+
+set cap_offset [expr {($cap_size + $cap_space) / 2.0}]
+set cap_x(XCB) [expr {$centre - $cap_offset}]
+set cap_x(XCR) [expr {$centre + $cap_offset}]
+
+# The TopMetal1 lead must stay inside the MIM plate, since TopMetal1 beside its edge is a
+# sliver. It comes down at the plate's inner edge, nearest the input pair.
+set lead_inset 1.75
+array set forced_x {}
+set forced_x(IN) [grid [expr {$cap_x(XCB) + 2.55 - $lead_inset}]]
+set forced_x(INB) [grid [expr {$cap_x(XCR) - 2.55 + $lead_inset}]]
+
+proc median {values} {
+    set values [lsort -real $values]
+    return [lindex $values [expr {[llength $values] / 2}]]
+}
+foreach {net cap} {BLS XCB RFS XCR} {
+    set xs {}
+    foreach terminal $terminals {
+        lassign $terminal tnet channel from x
+        if {$tnet eq $net && $channel eq "switch_nodes"} { lappend xs $x }
+    }
+    set limit [expr {$cap_size / 2.0 - 0.4}]
+    set x [expr {min(max([median $xs], $cap_x($cap) - $limit), $cap_x($cap) + $limit)}]
+    set forced_x($net) [grid $x]
+}
+set stack_channel(IN) input_nodes
+set stack_channel(INB) input_nodes
+set stack_channel(BLS) switch_nodes
+set stack_channel(RFS) switch_nodes
+
+# ---- tracks ----
+
+array set full_channel {}
+foreach {net channel} $full_lines {
+    set full_channel($net) $channel
+}
+array set line_width {}
+foreach {net width} $wide_lines {
+    set line_width($net) $width
+}
+proc width_of {net} {
+    global line_width track_width
+    if {[info exists line_width($net)]} { return $line_width($net) }
+    return $track_width
+}
+
+# extent of each net in each channel, and where its terminals come from
+array set span {}
+array set sides {}
+foreach terminal $terminals {
+    lassign $terminal net channel from x
+    set key $channel,$net
+    if {[info exists span($key)]} {
+        lassign $span($key) a b
+        set span($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        set span($key) [list $x $x]
+    }
+    if {$from ni [lindex [array get sides $key] 1]} { lappend sides($key) $from }
+}
+foreach net [array names forced_x] {
+    set key $stack_channel($net),$net
+    lassign $span($key) a b
+    set span($key) [list [expr {min($a, $forced_x($net))}] [expr {max($b, $forced_x($net))}]]
+}
+
+proc is_full {channel net} {
+    global full_channel supplies
+    if {$net in $supplies} { return 1 }
+    return [expr {[info exists full_channel($net)] && $full_channel($net) eq $channel}]
+}
+
+# Every local piece of a net spans the net's whole extent, so that one Metal3 piece can land
+# on all of them without growing into a neighbour on the track. The sense nodes have tracks
+# of their own and keep their own extent.
+set own_extent {OUT OUTB IN INB SAE CAN PREIB}
+array set hull {}
+foreach key [array names span] {
+    lassign [split $key ,] channel net
+    if {[is_full $channel $net] || $net in $own_extent} continue
+    lassign $span($key) a b
+    if {[info exists hull($net)]} {
+        lassign $hull($net) c d
+        set hull($net) [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
+    } else {
+        set hull($net) [list $a $b]
+    }
+}
+foreach key [array names span] {
+    lassign [split $key ,] channel net
+    if {[is_full $channel $net] || $net in $own_extent} continue
+    set span($key) $hull($net)
+}
+
+# Metal2 piece of a net in a channel, at least 0.8 um long for its area
+proc segment {channel net} {
+    global span pitch
+    if {[is_full $channel $net]} {
+        return [list 0.0 $pitch]
+    }
+    lassign $span($channel,$net) a b
+    set a [expr {$a - 0.15}]
+    set b [expr {$b + 0.15}]
+    set short [expr {0.8 - ($b - $a)}]
+    if {$short > 0} {
+        set a [expr {$a - $short / 2.0}]
+        set b [expr {$b + $short / 2.0}]
+    }
+    return [list $a $b]
+}
+
+proc fits_track {pieces a b} {
+    foreach piece $pieces {
+        lassign $piece net c d
+        if {$a < $d + 0.3 && $b > $c - 0.3} { return 0 }
+    }
+    return 1
+}
+
+# tracks(channel): list of tracks, bottom first, each a list of {net a b}
+array set tracks {}
+foreach entry $entries {
+    if {[lindex $entry 0] ne "channel"} continue
+    lassign $entry - channel order
+    set present {}
+    foreach key [array names span $channel,*] {
+        lappend present [lindex [split $key ,] 1]
+    }
+    set listed {}
+    foreach item $order {
+        if {$item ni {below both above gap}} { lappend listed {*}$item }
+    }
+    foreach net $present {
+        if {[info exists full_channel($net)] && $full_channel($net) eq $channel && $net ni $listed} {
+            error "line $net has no track in $channel"
+        }
+    }
+    set channel_tracks {}
+    foreach item $order {
+        if {$item in {below both above}} {
+            set group {}
+            foreach net $present {
+                if {$net in $listed} continue
+                set from [lsort $sides($channel,$net)]
+                set kind [expr {[llength $from] == 2 ? "both" : [lindex $from 0]}]
+                if {$kind eq $item} {
+                    lappend group [list $net {*}[segment $channel $net]]
+                }
+            }
+            set first [llength $channel_tracks]
+            foreach piece [lsort -real -index 1 [lsort -index 0 $group]] {
+                lassign $piece net a b
+                set placed 0
+                for {set t $first} {$t < [llength $channel_tracks]} {incr t} {
+                    if {[fits_track [lindex $channel_tracks $t] $a $b]} {
+                        lset channel_tracks $t [concat [lindex $channel_tracks $t] [list $piece]]
+                        set placed 1
+                        break
+                    }
+                }
+                if {!$placed} { lappend channel_tracks [list $piece] }
+            }
+            continue
+        }
+        set pieces {}
+        if {$item eq "gap"} {
+            lappend channel_tracks {}
+            continue
+        }
+        foreach net $item {
+            if {$net ni $present && !($net in $supplies || [info exists full_channel($net)])} {
+                error "$net is listed in $channel but has no terminal there"
+            }
+            if {$net ni $present} {
+                set span($channel,$net) [list 0.0 $pitch]
+                set sides($channel,$net) {}
+            }
+            lassign [segment $channel $net] a b
+            if {![fits_track $pieces $a $b]} {
+                error "$item overlap on one track of $channel"
+            }
+            lappend pieces [list $net $a $b]
+        }
+        lappend channel_tracks $pieces
+    }
+    foreach net $present {
+        set found 0
+        foreach track $channel_tracks {
+            foreach piece $track {
+                if {[lindex $piece 0] eq $net} { set found 1 }
+            }
+        }
+        if {!$found} { error "$net has no track in $channel" }
+    }
+    set tracks($channel) $channel_tracks
+}
+
+# ---- heights ----
+
+# track centres of each channel, and each row's reference line: the diffusion edge that
+# faces the row's own diffusion channel
+array set track_y {}
+array set row_reference {}
+set y 0.0
+foreach entry $entries {
+    switch -- [lindex $entry 0] {
+        channel {
+            set channel [lindex $entry 1]
+            set centres {}
+            set previous_width ""
+            set y [expr {$y + $channel_margin}]
+            foreach track $tracks($channel) {
+                set width 0.2
+                foreach piece $track {
+                    set width [expr {max($width, [width_of [lindex $piece 0]])}]
+                }
+                if {$previous_width ne ""} {
+                    set y [expr {$y + ($previous_width + $width) / 2.0 + 0.3}]
+                } else {
+                    set y [expr {$y + $width / 2.0 - 0.1}]
+                }
+                lappend centres [grid $y]
+                set previous_width $width
+            }
+            if {$previous_width ne ""} {
+                set y [expr {$y + $previous_width / 2.0 - 0.1}]
+            }
+            set y [expr {$y + $channel_margin}]
+            set track_y($channel) $centres
+        }
+        row {
+            lassign $entry - name kind side
+            set low 1e9
+            set high -1e9
+            foreach device $row_x($name) {
+                set geometry $device_geometry([lindex $device 1])
+                lassign [dict get $geometry diffusion] - d1 - d2
+                lassign [dict get $geometry extent] - e1 - e2
+                set shift [expr {$side eq "down" ? -$d2 : -$d1}]
+                set low [expr {min($low, $e1 + $shift)}]
+                set high [expr {max($high, $e2 + $shift)}]
+            }
+            set reference [expr {$y - $low}]
+            set row_reference($name) [list $reference $low $high]
+            set y [expr {$reference + $high}]
+        }
+        capacitors {
+            set cap_bottom [expr {$y + 0.6}]
+            set y [expr {$cap_bottom + $cap_size + 0.6}]
+        }
+    }
+}
+set column_top [grid [expr {$y + 0.2}]]
+
+proc track_of {channel net} {
+    global tracks track_y
+    set t 0
+    foreach track $tracks($channel) {
+        foreach piece $track {
+            if {[lindex $piece 0] eq $net} {
+                return [list [lindex $track_y($channel) $t] $t]
+            }
+        }
+        incr t
+    }
+    error "$net has no track in $channel"
+}
+
+# ---- Metal3 verticals ----
+
+# verticals: net x y1 y2 width; the supply rails come first
+set verticals [list \
+    [list VSS $rail_inset 0.0 $column_top 0.3] \
+    [list VDD [expr {$pitch - $rail_inset}] 0.0 $column_top 0.3]]
+
+proc vertical_fits {net x y1 y2} {
+    global verticals pitch edge_clear
+    if {$x < $edge_clear || $x > $pitch - $edge_clear} { return 0 }
+    foreach vertical $verticals {
+        lassign $vertical other vx vy1 vy2 vw
+        if {$other eq $net} continue
+        if {abs($x - $vx) < 0.1 + $vw / 2.0 + 0.25 && $y1 < $vy2 + 0.25 && $y2 > $vy1 - 0.25} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# a net's piece on a track may grow to reach x unless a neighbour on the track is in the way
+proc reach {channel net x} {
+    global tracks
+    lassign [track_of $channel $net] y t
+    set track [lindex $tracks($channel) $t]
+    set others {}
+    foreach piece $track {
+        if {[lindex $piece 0] eq $net} {
+            lassign $piece - a b
+        } else {
+            lappend others $piece
+        }
+    }
+    set a [expr {min($a, $x - 0.15)}]
+    set b [expr {max($b, $x + 0.15)}]
+    if {![fits_track $others $a $b]} { return "" }
+    return [list $t [concat $others [list [list $net $a $b]]]]
+}
+
+array set net_channels {}
+foreach channel [array names tracks] {
+    foreach track $tracks($channel) {
+        foreach piece $track {
+            lappend net_channels([lindex $piece 0]) $channel
+        }
+    }
+}
+
+proc link_span {net channels} {
+    global column_top
+    set ends {}
+    foreach channel $channels {
+        lappend ends [lindex [track_of $channel $net] 0]
+    }
+    if {$net eq "DOUT" && [lindex $channels 0] eq "out_nodes"} { lappend ends 0.0 }
+    if {$net eq "BL"} { lappend ends $column_top }
+    set ends [lsort -real $ends]
+    set y1 [expr {[lindex $ends 0] - 0.15}]
+    set y2 [expr {[lindex $ends end] + 0.15}]
+    if {$net eq "DOUT"} { set y1 [expr {min($y1, 0.0)}] }
+    if {$net eq "BL"} { set y2 $column_top }
+    set short [expr {0.8 - ($y2 - $y1)}]
+    if {$short > 0} {
+        set y1 [expr {$y1 - $short / 2.0}]
+        set y2 [expr {$y2 + $short / 2.0}]
+    }
+    return [list $y1 $y2]
+}
+
+# Finds a place for one Metal3 piece of net joining channels, and draws its pieces out to it
+proc place_link {net channels} {
+    global forced_x terminals centre verticals drops tracks anchor
+    lassign [link_span $net $channels] y1 y2
+    if {[info exists forced_x($net)]} {
+        set candidates [list $forced_x($net)]
+    } else {
+        set xs {}
+        foreach terminal $terminals {
+            lassign $terminal tnet channel from x
+            if {$tnet eq $net && $channel in $channels && ![is_full $channel $net]} { lappend xs $x }
+        }
+        if {[llength $xs] == 0} { set xs [list $centre] }
+        set middle [median $xs]
+        set candidates {}
+        foreach x $xs { lappend candidates [list $x [expr {abs($x - $middle)}]] }
+        for {set step 1} {$step < 72} {incr step} {
+            foreach sign {-1 1} {
+                set x [expr {$middle + $sign * $step * 0.25}]
+                lappend candidates [list $x [expr {abs($x - $middle) + 0.01}]]
+            }
+        }
+        set candidates [lmap candidate [lsort -real -index 1 $candidates] {lindex $candidate 0}]
+        if {[info exists anchor($net)]} {
+            set terminal [lsearch -inline -index 5 $terminals $anchor($net)]
+            set candidates [linsert $candidates 0 [lindex $terminal 3]]
+        }
+    }
+    foreach x $candidates {
+        set x [grid $x]
+        if {![vertical_fits $net $x $y1 $y2]} continue
+        set reachable 1
+        set updates {}
+        foreach channel $channels {
+            if {[is_full $channel $net]} continue
+            set update [reach $channel $net $x]
+            if {$update eq ""} {
+                set reachable 0
+                break
+            }
+            lappend updates $channel $update
+        }
+        if {!$reachable} continue
+        foreach {channel update} $updates {
+            lassign $update t track
+            lset tracks($channel) $t $track
+        }
+        lappend verticals [list $net $x $y1 $y2 0.2]
+        foreach channel $channels {
+            lappend drops [list $net $x [lindex [track_of $channel $net] 0]]
+        }
+        return 1
+    }
+    return 0
+}
+
+# SAE crosses the latch beside the foot, away from the outputs
+array set anchor {SAE XMF}
+
+set pending {}
+foreach net [array names net_channels] {
+    if {$net in $supplies} continue
+    set channels [lsort -command {apply {{a b} {
+        expr {[lindex $::track_y($a) 0] < [lindex $::track_y($b) 0] ? -1 : 1}}}} $net_channels($net)]
+    if {[llength $channels] < 2 && ![info exists forced_x($net)] && $net ni {DOUT BL}} continue
+    lassign [link_span $net $channels] y1 y2
+    set priority [expr {[info exists forced_x($net)] ? 1e6 : $y2 - $y1}]
+    lappend pending [list $net $channels $priority]
+}
+
+# A net that finds no single place is joined channel to channel
+foreach item [lsort -real -decreasing -index 2 [lsort -index 0 $pending]] {
+    lassign $item net channels
+    if {[place_link $net $channels]} continue
+    if {[llength $channels] < 2} {
+        error "no place for the Metal3 of $net"
+    }
+    for {set i 1} {$i < [llength $channels]} {incr i} {
+        if {![place_link $net [lrange $channels $i-1 $i]]} {
+            error "no place for the Metal3 of $net between [join [lrange $channels $i-1 $i] { and }]"
+        }
+    }
+}
+
+# ---- column cell ----
+
+load sa_array_column
+box values 0 0 0 0
+
+# devices, their Metal1 run out to the track and the via
+proc lead {net x box track_y} {
+    lassign $box b1 b2 b3 b4
+    set y1 [expr {min($b2, $track_y - 0.15)}]
+    set y2 [expr {max($b4, $track_y + 0.15)}]
+    rect metal1 $b1 $y1 $b3 $y2 $net
+    square via1 $x $track_y 0.1 $net
+}
+
+foreach entry $entries {
+    if {[lindex $entry 0] ne "row"} continue
+    lassign $entry - name kind side
+    lassign $row_reference($name) reference low high
+    set i [lsearch -exact -index 1 $entries $name]
+    set below_channel [lindex [lindex $entries $i-1] 1]
+    set above_channel [lindex [lindex $entries $i+1] 1]
+    if {$side eq "down"} {
+        set gate_channel $below_channel
+        set diffusion_channel $above_channel
+    } else {
+        set gate_channel $above_channel
+        set diffusion_channel $below_channel
+    }
+    foreach device $row_x($name) {
+        lassign $device instance cell origin left right gate
+        set geometry $device_geometry($cell)
+        lassign [dict get $geometry diffusion] - d1 - d2
+        set centre_y [expr {$reference - ($side eq "down" ? $d2 : $d1)}]
+        getcell $cell child 0 0 parent [grid $origin]um [grid $centre_y]um
+        identify $instance
+        foreach {net group channel} [list $left left $diffusion_channel $right right $diffusion_channel \
+                $gate gate $gate_channel] {
+            lassign [dict get $geometry $group] b1 b2 b3 b4
+            set box [list [expr {$origin + $b1}] [expr {$centre_y + $b2}] \
+                [expr {$origin + $b3}] [expr {$centre_y + $b4}]]
+            if {$group eq "gate"} {
+                # the contact's Metal1 is widened to a lead of 0.26 um
+                set box [list [expr {$origin - 0.13}] [lindex $box 1] [expr {$origin + 0.13}] [lindex $box 3]]
+            }
+            lappend shapes [list metal1 $net {*}$box]
+            set track [lindex [track_of $channel $net] 0]
+            lead $net [expr {($b1 + $b3) / 2.0 + $origin}] $box $track
+        }
+    }
+
+    # tie at the row's left end, on the diffusion side
+    set supply [tie_side $kind]
+    set track [lindex [track_of $diffusion_channel $supply] 0]
+    if {$side eq "down"} {
+        set t2 $reference
+        set t1 [expr {$reference - 0.6}]
+    } else {
+        set t1 $reference
+        set t2 [expr {$reference + 0.6}]
+    }
+    set contact [expr {$kind eq "n" ? "psc" : "nsc"}]
+    set implant [expr {$kind eq "n" ? "psd" : "nsd"}]
+    rect $implant [expr {$tie_x - 0.22}] $t1 [expr {$tie_x + 0.22}] $t2
+    rect $contact [expr {$tie_x - 0.15}] [expr {$t1 + 0.07}] [expr {$tie_x + 0.15}] [expr {$t2 - 0.07}]
+    lead $supply $tie_x [list [expr {$tie_x - 0.15}] [expr {$t1 + 0.07}] [expr {$tie_x + 0.15}] [expr {$t2 - 0.07}]] $track
+
+    # one well along the whole row, so that wells join from column to column
+    if {$kind eq "p"} {
+        rect nwell 0.0 [expr {$reference + $low - 0.35}] $pitch [expr {$reference + $high + 0.35}]
+    }
+}
+
+# Metal2 tracks
+foreach channel [array names tracks] {
+    set t 0
+    foreach track $tracks($channel) {
+        set y [lindex $track_y($channel) $t]
+        foreach piece $track {
+            lassign $piece net a b
+            set half [expr {[width_of $net] / 2.0}]
+            rect metal2 $a [expr {$y - $half}] $b [expr {$y + $half}] $net
+        }
+        incr t
+    }
+}
+
+# Metal3 verticals and their vias onto the tracks
+foreach vertical $verticals {
+    lassign $vertical net x y1 y2 width
+    rect metal3 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2 $net
+}
+foreach drop $drops {
+    lassign $drop net x y
+    square via2 $x $y 0.1 $net
+}
+foreach channel [array names tracks] {
+    foreach supply $supplies {
+        if {[catch {track_of $channel $supply} found]} continue
+        set x [expr {$supply eq "VSS" ? $rail_inset : $pitch - $rail_inset}]
+        square via2 $x [lindex $found 0] 0.1 $supply
+    }
+}
+
+# ---- offset-storage capacitors ----
+
 set cap [cap_cell 5.1 5.1]
 load sa_array_column
-
-foreach {name x} [list XCB $cap_left_x XCR $cap_right_x] {
-    getcell $cap child 0 0 parent [grid [expr {$x + $cap_size / 2.0}]]um \
-        [grid [expr {$cap_bottom + $cap_size / 2.0}]]um
+foreach name {XCB XCR} {
+    getcell $cap child 0 0 parent [grid $cap_x($name)]um [grid [expr {$cap_bottom + $cap_size / 2.0}]]um
     identify $name
 }
 
-# bottom plates: a Metal5 tab down to Via4 over the track
-proc bottom_stack {x} {
-    global cap_bottom stack_bottom
-    square via4 $x [expr {$cap_bottom - 0.9}] 0.1
-    rect metal4 [expr {$x - 0.15}] [expr {$stack_bottom - 0.15}] [expr {$x + 0.15}] [expr {$cap_bottom - 0.75}]
-    square via3 $x $stack_bottom 0.1
-}
-set x [track_x $track_of(BLS)]
-rect metal5 [expr {$x - 0.2}] [expr {$cap_bottom - 1.1}] [expr {$x + 0.2}] [expr {$cap_bottom + 0.5}]
-bottom_stack $x
-
-# RFS comes back under XCB below the Metal5 of IN's stack
-set x [track_x $track_of(RFS)]
-set tab [expr {$cap_right_x + 0.7}]
-rect metal5 [expr {$x - 0.2}] [expr {$cap_bottom - 2.4}] [expr {$tab + 0.2}] [expr {$cap_bottom - 2.0}]
-rect metal5 [expr {$tab - 0.2}] [expr {$cap_bottom - 2.4}] [expr {$tab + 0.2}] [expr {$cap_bottom + 0.5}]
-square via4 $x [expr {$cap_bottom - 2.2}] 0.1
-rect metal4 [expr {$x - 0.15}] [expr {$rfs_via - 0.15}] [expr {$x + 0.15}] [expr {$cap_bottom - 2.05}]
-square via3 $x $rfs_via 0.1
-
-# top plates: TopMetal1 lead out past the bottom plate, TopVia1, Metal5, then Via4
-proc top_stack {x} {
-    global cap_bottom
-    rect metal6 [expr {$x - 0.82}] [expr {$cap_bottom - 1.72}] [expr {$x + 0.82}] [expr {$cap_bottom + 1.2}]
-    square via5 $x [expr {$cap_bottom - 0.9}] 0.31
-    rect metal5 [expr {$x - 0.31}] [expr {$cap_bottom - 1.7}] [expr {$x + 0.31}] [expr {$cap_bottom - 0.59}]
-    square via4 $x [expr {$cap_bottom - 1.5}] 0.1
+# Via2, Via3 and Via4 stacked on the track, with Metal3 and Metal4 pads of legal area
+proc stack {x y} {
+    square via4 $x $y 0.1
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    square via3 $x $y 0.1
 }
 
-# INB's TopMetal1 can't sit beside IN's, so its stack is under its own capacitor and a
-# Metal4 jog brings it back to its track. IN gets an open stub of the same length so
-# that the two inputs carry the same wiring.
-set in_x [track_x $track_of(IN)]
-set inb_x [track_x $track_of(INB)]
-set inb_stack [expr {$cap_right_x + $cap_size - 2.1}]
-set jog [expr {$inb_stack - $inb_x}]
+# bottom plates: a Metal5 tab up from the plate to the stack on the switches' track
+set cap_top [expr {$cap_bottom + $cap_size}]
+foreach {net name} {BLS XCB RFS XCR} {
+    set x $forced_x($net)
+    set y [lindex [track_of switch_nodes $net] 0]
+    rect metal5 [expr {$x - 0.2}] [expr {$cap_top - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+    stack $x $y
+}
 
-# The lead must stay inside the plate, since TopMetal1 beside the MIM edge is a sliver
-set in_stack [expr {min($in_x, $cap_left_x + $cap_size - 1.62)}]
-top_stack $in_stack
-rect metal4 [expr {$in_stack - 0.15}] [expr {$jog_y - 0.75}] [expr {$in_stack + 0.15}] [expr {$cap_bottom - 1.35}]
-rect metal4 [expr {$in_stack - 0.15}] [expr {$stack_bottom - 0.15}] [expr {$in_x + 0.15}] [expr {$stack_bottom + 0.15}]
-rect metal4 [expr {$in_stack - 0.15}] [expr {$jog_y - 0.75}] [expr {$in_stack + $jog}] [expr {$jog_y - 0.45}]
-square via3 $in_x $stack_bottom 0.1
-top_stack $inb_stack
-rect metal4 [expr {$inb_stack - 0.15}] [expr {$jog_y - 0.15}] [expr {$inb_stack + 0.15}] [expr {$cap_bottom - 1.35}]
-rect metal4 [expr {$inb_x - 0.15}] [expr {$jog_y - 0.15}] [expr {$inb_stack + 0.15}] [expr {$jog_y + 0.15}]
-square via3 $inb_x $jog_y 0.1
+# top plates: a TopMetal1 lead down to TopVia1 beside the stack on the inputs' track
+foreach {net name} {IN XCB INB XCR} {
+    set x $forced_x($net)
+    set y [lindex [track_of input_nodes $net] 0]
+    rect metal6 [expr {$x - 0.82}] [expr {$y - 0.22}] [expr {$x + 0.82}] [expr {$cap_bottom + 1.2}]
+    square via5 $x [expr {$y + 0.6}] 0.31
+    rect metal5 [expr {$x - 0.31}] [expr {$y - 0.2}] [expr {$x + 0.31}] [expr {$y + 0.91}]
+    stack $x $y
+}
+
+# ---- spacing check ----
+
+# Pieces of different nets on one metal must keep the layer's space, and no local piece may
+# reach the column's edge, where the next column's would touch it
+set space {metal1 0.18 metal2 0.21 metal3 0.21 via1 0.18 via2 0.18}
+set problems {}
+foreach {layer least} $space {
+    set pieces [lsearch -all -inline -index 0 $shapes $layer]
+    set count [llength $pieces]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $pieces $i] - net a1 b1 a2 b2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $pieces $j] - other c1 d1 c2 d2
+            if {$net eq $other} continue
+            set dx [expr {max($c1 - $a2, $a1 - $c2)}]
+            set dy [expr {max($d1 - $b2, $b1 - $d2)}]
+            if {$dx < $least - 0.001 && $dy < $least - 0.001} {
+                lappend problems "$layer $net and $other near [grid $a1] [grid $b1]"
+            }
+        }
+    }
+}
+foreach piece [lsearch -all -inline -index 0 $shapes metal2] {
+    lassign $piece - net a1 b1 a2 b2
+    if {($a1 < 0.15 || $a2 > $pitch - 0.15) && !($a1 <= 0.0 && $a2 >= $pitch)} {
+        lappend problems "metal2 $net reaches the column's edge"
+    }
+}
+if {[llength $problems]} {
+    error "spacing: [join [lrange $problems 0 9] {; }] ([llength $problems] in all)"
+}
 
 save sa_array_column
 
@@ -624,40 +980,41 @@ proc port_index {net} {
     return [expr {[lsearch -exact $port_order $net] + 1}]
 }
 
+proc vertical_of {net} {
+    global verticals
+    return [lsearch -inline -index 0 $verticals $net]
+}
+
 for {set column 0} {$column < $columns} {incr column} {
     set x0 [expr {$column * $pitch}]
-    pin BL$column metal3 [expr {$x0 + [track_x $track_of(BL)]}] [expr {$column_top - 0.1}] [port_index BL$column]
-    pin DOUT$column metal3 [expr {$x0 + [track_x $track_of(DOUT)]}] 0.1 [port_index DOUT$column]
-    foreach net {BLS RFS OUT OUTB} {
-        set points [lsort -real $net_points($net)]
-        pin $net$column metal3 [expr {$x0 + [track_x $track_of($net)]}] [lindex $points 0] ""
+    lassign [vertical_of BL] - x
+    pin BL$column metal3 [expr {$x0 + $x}] [expr {$column_top - 0.1}] [port_index BL$column]
+    lassign [vertical_of DOUT] - x
+    pin DOUT$column metal3 [expr {$x0 + $x}] 0.1 [port_index DOUT$column]
+    foreach {net channel} {BLS switch_nodes RFS switch_nodes OUT core_nodes OUTB core_nodes} {
+        lassign [vertical_of $net] - x
+        pin $net$column metal3 [expr {$x0 + $x}] [lindex [track_of $channel $net] 0] ""
     }
 }
 
-set done {}
-foreach entry $strap_y {
-    lassign $entry net y1 y2
-    if {$net in $done} { continue }
-    lappend done $net
-    pin $net metal4 0.1 [expr {($y1 + $y2) / 2.0}] [port_index $net]
+foreach {net channel} $full_lines {
+    pin $net metal2 0.1 [lindex [track_of $channel $net] 0] [port_index $net]
 }
+pin VSS metal3 $rail_inset 0.2 [port_index VSS]
+pin VDD metal3 [expr {$pitch - $rail_inset}] 0.2 [port_index VDD]
+
 # The far end of VREF is labelled for probes, but without wire resistance it is one node
 # with VREF and the port's name wins
-foreach entry $strap_y {
-    lassign $entry net y1 y2
-    if {$net eq "VREF"} {
-        pin VREF_FAR metal4 [expr {$columns * $pitch - 0.1}] [expr {($y1 + $y2) / 2.0}] ""
-    }
-}
+pin VREF_FAR metal2 [expr {$columns * $pitch - 0.1}] [lindex [track_of switch_nodes VREF] 0] ""
 
 save sa_array
 
 # GDS for the picture; signoff writes its own from the .mag
 gds write sa_array.gds
 
-puts "sa_array: pitch $pitch um, height $column_top um, [llength $slots] slots a column, $track_count tracks"
-foreach net [lsort [array names track_of]] {
-    lappend assignment $net $track_of($net)
+puts "sa_array: pitch $pitch um, height $column_top um"
+foreach channel [lsort [array names tracks]] {
+    lappend counts $channel [llength $tracks($channel)]
 }
-puts "sa_array: tracks $assignment"
+puts "sa_array: tracks $counts"
 puts "sa_array: area [format %.1f [expr {$columns * $pitch * $column_top}]] um2"

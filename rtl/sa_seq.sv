@@ -28,7 +28,7 @@ module sa_seq (
   output logic       READY
 );
 
-  localparam int N_MIN = 16;
+  localparam int N_MIN = 8;
   localparam int BOOST_PERIODS = 8;
 
   logic clock_n, clock_root, clock, clock_gated, clock_fall;

@@ -4,7 +4,7 @@
 module sa_seq_tb;
 
   localparam real T = 2.5;
-  localparam int N_MIN = 16;
+  localparam int N_MIN = 8;
   localparam int BOOST_PERIODS = 8;
 
   // Phase enables as {PREI, PREO, BIAS, CAN, REFR, REFB, ISO, SAE}

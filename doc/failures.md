@@ -59,3 +59,57 @@ The row is judged again in the sign-off run.
 ## Benches: a measure on an expression
 `meas tran x find v(a)-v(b)` is refused by ngspice ("no such vector"). The benches measure a vector
 made first with `let`.
+
+## Ladder: boost at a fifth of the main resistance
+A boost ladder of a fifth of the main ladder's resistance settled VREF with a 7 ns time
+constant, because VBIAS charges through the same lower units, and left VREF 26.6 mV short when
+BOOST fell at ss_cold (vref_settle, schematic). The boost ladder is now a tenth of the main one,
+about 960 Ohm, and draws about 1.25 mA at tt while BOOST is high.
+
+## Ladder: boost dummies and the footer
+Half-width dummies driven from the boost switches' NAND output turned on before their switch had
+closed and were refilled from the tap. Each dummy gate is now the NOR of its switch gate and the
+inverted enable, so it turns on after the switch closes and stays off in power-down. A slow ramp
+on the switch gates, tried first, let the footer open while a switch still conducted, and VREF
+overshot by about 8 mV. With the idle boost ladder at ground, its switches would have leaked
+about 2 uA out of VREF at ff_hot, so an NMOS footer now holds the idle boost ladder at VDD, where
+the switches are reverse-biased. Its turn-off is delayed by two long inverters so that the taps
+cannot rise before the switches have closed.
+
+## Ladder: ripple frozen at BOOST fall
+With the boost taps at the main ladder's ratios, the 37 MHz ripple state frozen at BOOST fall
+and the 4 mV left at the end of the window gave a settling time of 73 to 77 ns at ss_cold. The
+boost ladder's top unit is trimmed so that every boost tap sits 0.9% above the main one, which
+brings VREF to its final value when BOOST falls (65.9 ns with ripple at ss_cold, vref_settle,
+schematic).
+
+## Ladder: ratio error with 2 um units
+With main-ladder units 2 um wide, one of ten fixed-seed mismatch samples at tt gave a 2.30 mV
+error at the 5/12 tap against its ratio of VDD (vref_ratio, schematic), over the 2 mV row. The
+units are now 5 um wide at the same resistance, which halves the spread (1.46 mV worst of ten at
+ss_cold).
+
+## Layout: first array drawing
+Several slips were met while drawing the array. The kit's transistor generator with its default
+vias broke Metal2 spacing and the Metal1 and Metal2 minimum area on small devices, so the
+devices are drawn without them and the script adds its own. Magic reads a cell that it finds on
+disk before creating a new one, so a leftover column cell doubled every device; the build now
+deletes old cells first, and two builds must never share build/layout. A TopMetal1 lead that
+left its capacitor's top plate broke TM1.a. In the first extraction every column read 0, since
+INB's stubs ran beside SAE's and picked up 2.6 fF against 0.4 fF on IN; both sides of each pair
+now have equal stubs on matching tracks. DOUT stuck at 0 at ss_cold while the sensing inverters'
+inputs carried 24 fF of wire beside CAN and CANB, and those wires are now short.
+
+## Layout: wiring slowed the latch and loaded VREF
+The first drawn array, a strip of one device per row with a Metal3 track per net, put 13 to
+14 fF of wire on OUT and OUTB, 10 fF on BLS and up to 306 fF on the phase lines (SAE). With it,
+the read bench at tt gave a sense time of 1.77 ns against 1.5 ns, each read took 49 fC from
+VREF against 20 fC on the schematic, and kickback was 18.6 mV (extracted). The array was drawn
+again as rows of devices with Metal2 channels between them. OUT and OUTB now carry 8.1 and
+9.5 fF, BLS and RFS 6.5 fF, SAE 90 fF and the other phase lines 22 to 76 fF, and the area fell
+from 19,758 to 9,017 um2 (array_read, ss_cold: 0.96 ns against 1.10 ns).
+
+## Drivers: break-before-make gap on the drawn array
+Loaded with the drawn array instead of 80 fF each, the phase drivers left only 85 ps between
+SAE turning off and BIAS turning on at fs_cold (phase_gap, extracted). SAE's output stage is
+now twice the size of the others, which gives 114 ps at fs_cold.
