@@ -81,7 +81,7 @@ let value = v(vddn)/2
 set vh = "$&value"
 let value = v(t0n) + 3.7n
 set t_c1 = "$&value"
-let value = v(t0n) + 9n
+let value = v(t0n) + 10n
 set t_sample = "$&value"
 set low0 = -0.04
 set high0 = 0.04
@@ -119,7 +119,7 @@ repeat 5
   alter vsl6 dc = $&level
   let level = $vref_dc + ($low7 + $high7)/2
   alter vsl7 dc = $&level
-  tran 10p 9.05n 0 50p
+  tran 10p 10.05n 0 50p
   if $round = 0
     meas tran od0 find v(xarray.out0) at=$t_c1
     meas tran odb0 find v(xarray.outb0) at=$t_c1

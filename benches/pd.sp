@@ -10,7 +10,8 @@
 .param t_stop_to={t_stop_from + 8*tclk}
 .include macro_rig.inc
 .include ../cells/sa_macro.sp
-.tran 10p {t_stop_to + 0.1n} 0 200p
+* A 200 ps step limit let the trapezoidal method stop on 'timestep too small' at fs_cold
+.tran 10p {t_stop_to + 0.1n} 0 50p
 
 * bench switch that holds the CLK pin low once the clock is stopped
 VCLKSTOP clkstop 0 pwl(0 0 {t_clk_stop} 0 {t_clk_stop+50p} 1)

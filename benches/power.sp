@@ -4,7 +4,8 @@
 .param t_rd=1n t_pd_rise=1
 .include macro_rig.inc
 .include ../cells/sa_macro.sp
-.tran 10p {t_stop} {t_read1 - 1n} 100p
+* A 100 ps step limit let the trapezoidal method stop on 'timestep too small' at tt
+.tran 10p {t_stop} {t_read1 - 1n} 50p
 
 VWIN1 win1 0 {t_read1}
 VWIN2 win2 0 {t_read5}

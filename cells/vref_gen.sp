@@ -259,8 +259,8 @@ XDBB2 VBIAS GBD2 VBIAS VSS sg13_lv_nmos w=8u l=0.3u ng=2
 XDBB3 VBIAS GBD3 VBIAS VSS sg13_lv_nmos w=16u l=0.3u ng=4
 
 * parks
-* 2 um grounds either line's decoupling within about 20 ns
-XPKR VREF PARK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* 2 um grounds VBIAS's decoupling within about 20 ns, and VREF's, twice as large, takes 8 um
+XPKR VREF PARK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XPKB VBIAS PARK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * VREF decoupling, 14 x 1.18 pF

@@ -191,17 +191,24 @@ proc magfile::gather {layers names} {
 # that neither overlap nor touch. Slabs with equal spans that touch in y are merged.
 namespace eval region {}
 
+# Appends the span x1 x2 to a flat list of spans sorted by their left ends, joining it to the
+# last one where they overlap or touch
+proc region::append_span {name x1 x2} {
+    upvar 1 $name spans
+    if {[llength $spans] && $x1 <= [lindex $spans end]} {
+        if {$x2 > [lindex $spans end]} {
+            lset spans end $x2
+        }
+    } else {
+        lappend spans $x1 $x2
+    }
+}
+
 proc region::merge_spans {spans} {
     set result {}
     foreach span [lsort -integer -index 0 $spans] {
         lassign $span x1 x2
-        if {[llength $result] && $x1 <= [lindex $result end]} {
-            if {$x2 > [lindex $result end]} {
-                lset result end $x2
-            }
-        } else {
-            lappend result $x1 $x2
-        }
+        append_span result $x1 $x2
     }
     return $result
 }
@@ -307,13 +314,7 @@ proc region::combine_spans {first second operation} {
                     set x2 [lindex $second $j+1]
                     incr j 2
                 }
-                if {[llength $merged] && $x1 <= [lindex $merged end]} {
-                    if {$x2 > [lindex $merged end]} {
-                        lset merged end $x2
-                    }
-                } else {
-                    lappend merged $x1 $x2
-                }
+                append_span merged $x1 $x2
             }
             return $merged
         }

@@ -113,3 +113,29 @@ from 19,758 to 9,017 um2 (array_read, ss_cold: 0.96 ns against 1.10 ns).
 Loaded with the drawn array instead of 80 fF each, the phase drivers left only 85 ps between
 SAE turning off and BIAS turning on at fs_cold (phase_gap, extracted). SAE's output stage is
 now twice the size of the others, which gives 114 ps at fs_cold.
+
+## Macro: reads at ss_cold on the extracted array (open)
+On the schematic the latch resolved 0.36 ns after SAE at ss_cold. On the extracted array it is
+the slowest part of the read, and at ss_cold DOUT is not always valid at the end of the 10 ns
+cycle (read bench, extracted). The first drawn array gave 1.77 ns at tt already. The redrawn one
+gave 1.41 and 1.69 ns at ss_cold, refsel 0 and 3, and 28 and 37 of 64 bits wrong there, since
+DOUT came about 2.2 ns after SAE, 1.1 ns after the outputs had resolved. The third attempt moved
+IN away from SAE (0.8 fF of coupling kicked IN up by some 17 mV when SAE rose) and evened OUT and
+OUTB (8.7 and 8.2 fF of wire against 8.1 and 9.5), shortened SAE's first driver stage from 1 to
+0.5 um (CLK to SAE 1.31 ns against 1.52 ns), and widened the output latch's sensing inverters
+from 0.3 to 0.5 um. That left 0 and 4 wrong bits at refsel 0 and 3, but the sense time grew to
+1.67 and 1.96 ns with the larger inverter gates on the outputs. The cause left is the wire on OUT
+and OUTB in a latch core of separate devices. The next step is a compact core with shared
+diffusion, so the rows stay open with these figures.
+
+## Macro: systematic offset at ss_cold on the extracted array (open)
+The offset bench on the extracted array gave os_ms of 30 to 60 mV^2 at tt, ff_hot and fs_cold,
+62 to 112 mV^2 at sf_hot, and 350 to 700 mV^2 at ss_cold (CI run of 66d952a, ten samples a tap,
+DOUT sampled 9 ns after the read starts). Without mismatch every column at ss_cold, refsel 3,
+tripped 13.75 mV above VREF, and sampling DOUT at 10 or 13 ns gave the same figure, so it is a
+real offset and not a late DOUT. In that run OUT carried 8.67 fF of wire and OUTB 8.14 fF. Both
+outputs fall together after SAE before the latch separates them, and at ss_cold that takes long
+enough for the lighter OUTB to cross the output latch's threshold first. Adding 0.53 fF to every
+OUTB in a scratch copy of the extraction moved the trip point to 8.75 mV. The bench now samples
+DOUT at the end of the 10 ns cycle. The offset rows stay open until the latch core is redrawn
+with less wire on OUT and OUTB, or the output latch waits for the difference.
