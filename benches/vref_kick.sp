@@ -39,36 +39,11 @@ RWBIAS vbias_d vbias_s 1
 CWBIAS vbias_s 0 8f
 VIBIAS vbias_s vbias 0
 
-* Phase enables, a read every 10 ns from t0. The idle state before t0 equals PRE, so each
-* enable is a plain pulse train; PREO_EN is the sum of its PRE and C2 trains.
-VPREI prei_s 0 pulse({vdd} 0 {t0+1.25n} {e} {e} {8.75n-e} 10n)
-VPREOA preo_a 0 pulse({vdd} 0 {t0+1.25n} {e} {e} {8.75n-e} 10n)
-VPREOB preo_s preo_a pulse(0 {vdd} {t0+3.75n} {e} {e} {2.5n-e} 10n)
-VBIASE bias_s 0 pulse({vdd} 0 {t0+3.75n} {e} {e} {6.25n-e} 10n)
-VCAN can_s 0 pulse(0 {vdd} {t0+1.25n} {e} {e} {2.5n-e} 10n)
-VREFR refr_s 0 pulse(0 {vdd} {t0+3.75n} {e} {e} {2.5n-e} 10n)
-VREFB refb_s 0 pulse(0 {vdd} {t0+3.75n} {e} {e} {1.25n-e} 10n)
-VISO iso_s 0 pulse(0 {vdd} {t0+5n} {e} {e} {1.25n-e} 10n)
-VSAE sae_s 0 pulse(0 {vdd} {t0+6.25n} {e} {e} {3.75n-e} 10n)
-VLATRST latrst_s 0 pwl(0 {vdd} 1n {vdd} {1n+e} 0)
-RPREI prei_s prei 50
-RPREO preo_s preo 50
-RBIASE bias_s biase 50
-RCAN can_s cane 50
-RREFR refr_s refre 50
-RREFB refb_s refbe 50
-RISO iso_s isoe 50
-RSAE sae_s saee 50
-RLATRST latrst_s latrst 50
-XDRV prei preo biase cane refre refbe isoe saee
-+ preib preob bias can canb refr refrb refb refbb iso isob sae vdd 0 phase_drv
+* phase enables, a read every 10 ns from t0
+.include source_phases.inc
 
 * cells of 10k, 10k, 100k, 100k, alternately 60 mV above and below VREF
-.subckt cellmodel SL BL WL VSS r=10k
-RCELL SL MID {r}
-XACC MID WL BL VSS sg13_lv_nmos w=1u l=0.13u
-CBL BL VSS 200f
-.ends
+.include cellmodel.inc
 VSLH slh 0 {vref_nom+dv}
 VSLL sll 0 {vref_nom-dv}
 XCELL0 slh bl0 vdd 0 cellmodel r=10k

@@ -202,14 +202,15 @@ Review of the first landing
        which moved IN - INB by about 8 mV towards 0. Both enables now come from the same flop
        through the same kit AND gate.
      - Row ripple_sync_margin at ss_cold; the trace runs are recorded in the design failures.
-     - runs
+     - runs; every read was right in the trace on the schematic, and the row is open on the
+       extracted array for its systematic offset at ss_cold (pending)
    * - L5
      - CI spent 23,000 to 29,000 CPU-s, over three hours on two cores.
      - high
      - Boost window, wake rows at the floor, a shorter pd bench, offset reads without lead-in
        and with an early stop, trapezoidal integration.
      - README's CPU table from scripts/run_times.tcl.
-     - runs
+     - runs; about 17,000 CPU-s, still over the 12,000 CPU-s budget (README)
 
 Review of the boost window
 --------------------------
@@ -256,7 +257,7 @@ Review of the boost window
      - high
      - Further cuts as under L5, each measured with one bench at one corner.
      - README's CPU table.
-     - runs
+     - runs; see L5
    * - B6
      - A boost header sized like the main one leaks about 0.8 uA at ff_hot and 105 C.
      - low

@@ -38,75 +38,126 @@ capacitance extraction.
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/senseamp.toml` inside `.ci/run` on a
-clean clone of commit 32b4fad (circuits and benches are unchanged since), on the schematic netlists
-with estimated wire loads, since no layout has been extracted yet. The sequencer is simulated as its
-Yosys netlist of sg13g2 cells at transistor level. Each row is the worst over the corners tt,
-ss_cold, ff_hot, sf_hot and fs_cold and the taps it names; offset rows are the mean of 10 fixed-seed
-mismatch samples. Limits are the specification's; the last eleven rows are the project's own.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7dc0fa0, with a copy
+of the shared folder beside it. It ended SIGNOFF OPEN for signoff/senseamp.toml and SIGNOFF PASS
+for signoff/sa_array.toml. The array is simulated as extracted from its layout (capacitance only)
+in every bench that includes it, and the other blocks as schematics, sa_seq as its Yosys netlist
+of sg13g2 cells at transistor level. The Status column says "array extracted" for those benches,
+"schematic" for the block benches that include no array, and "extracted" for the array's own
+configuration. Each row is the worst over the corners tt, ss_cold, ff_hot, sf_hot and fs_cold and
+the taps it names, and offset rows are the mean of 10 fixed-seed mismatch samples. Limits are the
+specification's, and the rows after the area row are the project's own.
+
+On the extracted array the macro reads every written pattern at tt, ff_hot, sf_hot and fs_cold,
+wakes to READY in 85.6 ns and holds kickback under 10 mV. The drawn latch core is too slow,
+though. OUT and OUTB carry 8 to 9 fF of wire, and the latch takes 1.19 to 1.96 ns after SAE,
+over the 1.5 ns limit at five of the ten corner and tap pairs. At ss_cold the two outputs fall
+together long enough for the output latch to see a systematic offset of about 14 mV, and DOUT
+comes after the end of the cycle. The rows that miss stand in `signoff/pending` with their
+figures, and doc/failures.md gives the attempts. On the schematic, before the boost and the
+layout, the same rows were met (sense time 0.36 ns, offset sigma 4.3 mV, CI run of 32b4fad).
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole macro reads a written pattern at typical | at most 0 bits | 0 bits | tt refsel=0 | met, schematic |
-| Every read of a written pattern on all columns correct at 60 mV bitline-to-VREF | at most 0 bits | 0 bits | tt refsel=0 | met, schematic |
-| Latch resolves after SAE at 60 mV | at most 1.5 ns | 0.36321 ns | ss_cold refsel=0 | met, schematic |
-| Read sequence, cycle's clock edge to DOUT valid | at most 10 ns | 8.3547 ns | ss_cold refsel=0 | met, schematic |
-| Offset sigma squared after cancellation, all columns, no trim: at most (12 mV)^2 | at most 144 mV^2 | 18.906 mV^2 | ff_hot refsel=2, mean of 10 samples | met, schematic (sigma 4.3 mV) |
-| Stretch: offset sigma squared at most (8 mV)^2 | at most 64 mV^2 | 18.906 mV^2 | ff_hot refsel=2, mean of 10 samples | met, schematic (stretch) |
-| Reads at 60 mV with 100 mVpp VDD ripple synchronous with CLK | at most 0 bits | 0 bits | tt refsel=3 | met, schematic |
-| Reads at 60 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 0 bits | tt refsel=3 | met, schematic |
-| Peak kickback on VREF at the farthest column | at most 10 mV | 4.169 mV | ff_hot refsel=3 | met, schematic |
-| First read after PD falls complete | at most 400 ns | 215.47 ns | ss_cold refsel=3 | met, schematic |
-| First read after PD falls correct | at most 0 bits | 0 bits | tt refsel=3 | met, schematic |
-| READY rises only after VREF has settled (within 2 mV) | at most 2 mV | 0.5103 mV | sf_hot refsel=3 | met, schematic |
-| Power-down current at 105 C | at most 5 uA | 3.7175 uA | ff_hot temp=105 | met, schematic |
-| VREF parked at ground while PD is high | at most 5 mV | 2.805 mV | ss_cold temp=105 | met, schematic |
-| DOUT held at 0 while PD is high | at most 0 bits | 0 bits | tt temp=105 | met, schematic |
-| Active power, all columns reading 10 kOhm cells at the 0.2 V tap | at most 1.1 mW | 0.81133 mW | tt refsel=1 | met, schematic |
-| DOUT transitions outside SAE | at most 0 transitions | 0 transitions | tt refsel=0 | met, schematic |
-| Power-down current with CLK running, less that with CLK stopped | at most 0.5 uA | 0.13486 uA | ff_hot temp=105 | met, schematic |
-| VREF error at READY with WAKE = 0, so that N_MIN sets READY | at most 2 mV | 0.5161 mV | sf_hot refsel=3 wake=0 | met, schematic |
-| First read after PD falls with WAKE = 0 | at most 0 bits | 0 bits | tt refsel=3 wake=0 | met, schematic |
-| Input-device current 100 ps after SAE, column bench | at least 5 uA | 9.6194 uA | ss_cold refsel=0 | met, schematic |
+| Whole macro reads a written pattern at typical | at most 0 bits | 0 bits | tt refsel=0 | met, array extracted |
+| Every read of a written pattern on all columns correct at 60 mV bitline-to-VREF | at most 0 bits | 4 bits | ss_cold refsel=3 | missed, array extracted |
+| Latch resolves after SAE at 60 mV | at most 1.5 ns | 1.9635 ns | ss_cold refsel=3 | missed, array extracted |
+| Read sequence, cycle's clock edge to DOUT valid | at most 10 ns | 33 ns | ss_cold refsel=3 | missed, array extracted |
+| Offset sigma squared after cancellation, all columns, no trim: at most (12 mV)^2 | at most 144 mV^2 | 181.25 mV^2 | ss_cold refsel=3, mean of 10 samples | missed, array extracted |
+| Stretch: offset sigma squared at most (8 mV)^2 | at most 64 mV^2 | 181.25 mV^2 | ss_cold refsel=3, mean of 10 samples | missed, array extracted (stretch) |
+| Reads at 60 mV with 100 mVpp VDD ripple synchronous with CLK | at most 0 bits | 0 bits | tt refsel=3 | met, array extracted |
+| Reads at 60 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 40 bits | ss_cold refsel=3 | missed, array extracted |
+| Peak kickback on VREF at the farthest column | at most 10 mV | 8.343 mV | ff_hot refsel=3 | met, array extracted |
+| First read after PD falls complete | at most 400 ns | 96.864 ns | ss_cold refsel=3 | met, array extracted |
+| First read after PD falls correct | at most 0 bits | 0 bits | tt refsel=3 | met, array extracted |
+| READY rises only after VREF has settled (within 2 mV) | at most 2 mV | 0.1038 mV | sf_hot refsel=3 | met, array extracted |
+| Power-down current at 105 C | at most 5 uA | 4.8136 uA | ff_hot temp=105 | met, array extracted |
+| VREF parked at ground while PD is high | at most 5 mV | 0.025087 mV | ss_cold temp=105 | met, array extracted |
+| DOUT held at 0 while PD is high | at most 0 bits | 0 bits | tt temp=105 | met, array extracted |
+| Active power, all columns reading 10 kOhm cells at the 0.2 V tap | at most 1.1 mW | 1.0844 mW | tt refsel=1 | met, array extracted |
+| Model wake-up time against the transistors at the same corner | at most 10 % |  |  | not measured |
+| Stretch: read yield over 10,000 columns at 60 mV, from the modelled offset distribution | reported |  |  | not measured (stretch) |
+| Sequencer's self-checking bench around the model | at most 0 checks |  |  | not measured |
+| Sequencer reset test in Icarus, unknown outputs | at most 0 outputs |  |  | not measured |
+| Sequencer routed with no violation | at most 0 violations |  |  | not measured |
+| Sequencer setup slack, worst of slow and fast | at least 0 ns |  |  | not measured |
+| Sequencer hold slack, worst of slow and fast | at least 0 ns |  |  | not measured |
+| Sense-amplifier array area, reported only | reported | 9303.7 um2 | the bounding box of sa_array | measured, extracted |
+| DOUT transitions outside SAE | at most 0 transitions | 0 transitions | tt refsel=0 | met, array extracted |
+| Power-down current with CLK running, less that with CLK stopped | at most 0.5 uA | 0.18716 uA | ff_hot temp=105 | met, array extracted |
+| READY after PD falls with WAKE = 0 | at most 100 ns | 85.641 ns | ss_cold refsel=3 | met, array extracted |
+| Input-device current 100 ps after SAE, column bench | at least 5 uA | 9.8587 uA | ss_cold refsel=0 | met, schematic |
+| Column bench reads a 1 and a 0 at 60 mV | at most 0 bits | 0 bits | tt refsel=0 | met, schematic |
 | BLS against a 0.61 V bitline at the end of C2, refsel 3 | at most 5 mV | 1.9439 mV | ss_cold | met, schematic |
-| Smallest break-before-make gap of the phase lines | at least 100 ps | 115.63 ps | fs_cold | met, schematic |
-| EN to VREF within 2 mV at the 5/12 tap | at most 150 ns | 135.7 ns | ss_cold | met, schematic |
-| Peak VREF deviation with 100 mVpp at 37 MHz on VDD, 5/12 tap | at most 6 mV | 5.2157 mV | ff_hot | met, schematic |
-| Reads at 15 mV with 100 mVpp VDD ripple synchronous with CLK | at most 0 bits | 4 bits | ss_cold dv_mv=15 refsel=3 | missed, schematic (pending) |
-| Reads at 15 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 0 bits | ss_cold dv_mv=15 refsel=3 | met, schematic |
+| Worst tap of the VREF ladder against its ratio of VDD, with mismatch | at most 2 mV | 0.70628 mV | tt sample 9 | met, schematic |
+| Smallest break-before-make gap of the phase lines | at least 100 ps | 112.36 ps | fs_cold | met, array extracted |
+| EN to VREF within 2 mV at the 5/12 tap | at most 150 ns | 21.76 ns | ff_hot | met, schematic |
+| EN and BOOST to VREF within 2 mV, worst of four 37 MHz ripple phases at BOOST fall | at most 80 ns | 70.351 ns | ss_cold | met, schematic |
+| Peak VREF deviation with 100 mVpp at 37 MHz on VDD, 5/12 tap | at most 6 mV | 5.2709 mV | ff_hot | met, schematic |
+| Reads at 15 mV with 100 mVpp VDD ripple synchronous with CLK | at most 0 bits | 16 bits | ss_cold dv_mv=15 refsel=3 | missed, array extracted |
+| Reads at 15 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 60 bits | ss_cold dv_mv=15 refsel=3 | missed, array extracted |
 
-Open rows, with their best figure and reason, are listed in `signoff/pending`, which CI prints. The
-model, the sequencer's flow and reset test, and the array layout are not built yet, so their rows
-are not measured.
+The array's own configuration (DRC in the kit's deck, LVS, capacitance extraction and a read of
+the array alone with source phases):
 
-Other figures of the same run: active power 0.81 mW at tt, of which the sequencer takes 0.29 mW
-(239 uA); power-down current 3.7 uA at ff_hot and 105 C, of which the sequencer leaks 1.9 uA; the
-CLK-to-SAE delay is 0.73 to 1.44 ns over the corners; at ss_cold, refsel 0, a 1-read resolves in
-0.27 ns and a 0-read in 0.36 ns after SAE.
+| Figure | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Two back-to-back reads of one pattern at 60 mV, array alone with source phases | at most 0 bits | 0 bits | tt refsel=0 | met, extracted |
+| Latch resolution after SAE on the first read, worst column, array alone | at most 0.5 ns | 0.78081 ns | ss_cold refsel=0 | missed, extracted (stretch) |
+| Sense-amplifier array area, reported only | reported | 9303.7 um2 | the bounding box of sa_array | measured, extracted |
 
-The CPU time of that run, from `scripts/run_times.tcl`, is below. The whole CI took 66 minutes on
-8 cores. Every whole-macro run spends about 170 ns of its simulated time waking up, because the
-wake floor of 16 counts applies to every bench, and the transistor-level sequencer costs about
-2.5 s a nanosecond at tt.
+The model, the sequencer's self-checking bench, reset test and flow, and the datasheet are not
+built yet, so their rows are not measured, and they are listed in `signoff/pending`.
+
+Other figures of the same run: active power 1.08 mW at tt, of which the sequencer takes 0.28 mW (236 uA); power-down current 4.8 uA at ff_hot and 105 C, of which the sequencer leaks 2.1 uA; the CLK-to-SAE delay is 0.73 to 1.31 ns over the corners; each read takes 35 to 55 fC from VREF (q_read_fc, the last of eight reads); VREF's error at READY is at most 0.1 mV against the replica ladder.
+
+## CPU time
+
+The CPU time of that run, from `scripts/run_times.tcl` (each run's wall time on one thread, with
+eight runs sharing eight cores), is below. The whole CI took 2718 s on 8 cores. DRC, LVS,
+extraction and the two planted faults are not in the table and took about 50 s more.
 
 | Bench | Runs | CPU time (s) | Longest run (s) |
 |---|---|---|---|
-| offset | 200 | 6941 | 67 |
-| read | 10 | 5609 | 643 |
-| wake | 10 | 5120 | 675 |
-| ripple_37mhz | 6 | 4239 | 798 |
-| ripple_sync | 6 | 3570 | 667 |
-| pd | 5 | 3032 | 702 |
-| power | 1 | 506 | 506 |
-| column, switch, phase_gap, vref_settle | 25 | 175 | 16 |
+| column | 10 | 158 | 19 |
+| offset | 200 | 7948 | 83 |
+| pd | 5 | 1352 | 287 |
+| phase_gap | 5 | 201 | 51 |
+| power | 1 | 264 | 264 |
+| read | 10 | 4090 | 434 |
+| ripple_37mhz | 6 | 2236 | 400 |
+| ripple_sync | 6 | 1535 | 266 |
+| switch | 5 | 16 | 4 |
+| vref_ratio | 10 | 11 | 2 |
+| vref_settle | 5 | 177 | 39 |
+| wake | 5 | 924 | 205 |
+| array_read | 6 | 225 | 40 |
+| total | 274 | 19137 | 434 |
 
-`make r10` (twenty back-to-back reads at ss_cold, refsel 3, no bench driver) gave BLS - VREF
-20 ps before each isolation opening between -81.5 and -77.2 mV on both the 100 kOhm column and the
-10 kOhm column beside it, within 0.2 mV of each other, for a bitline 60 mV below VREF. No loss
-from read to read was seen on the 100 kOhm cell. BLS sat about 17 mV beyond its bitline there. At
-20 ps before the midpoint of the ISO line the isolation gate is already turning off, so the figure
-holds part of its channel charge, which RFS receives too from its copy of that gate. The
-differential BLS - RFS was not measured in this run.
+The total of 19,137 CPU-s is over the budget of 12,000 CPU-s, so on a two-core machine CI would
+take about two and three-quarter hours. The levers taken so far, each measured with one bench at
+one corner, are these.
+
+| Lever | Measured | Effect |
+|---|---|---|
+| Trapezoidal integration | read bench at tt, 68539fe: 502 s a run with gear, 386 s with trap, figures within 2% (kickback within 8%) | about -23% on every bench |
+| Boost window, N_MIN 16 to 8 | wake bench at WAKE = 0: READY 85.6 ns after PD falls against 165 ns | about 90 ns less in every whole-macro run |
+| Wake rows at the floor | wake bench now runs at WAKE = 0 and the two repeated rows went | 5 whole-macro runs fewer |
+| pd bench: one read, 8-period windows | 176 ns simulated against 326 ns, boost included | about -45% |
+| offset: no lead-in, stop at the cycle's end | 10 ns a read against 13.5 ns | about -25% |
+
+The read bench now makes eight reads instead of four, and the extracted array and the larger ladder
+made each offset run slower (40 s against 35 s). The offset bench is the next lever, at about 40%
+of the total. Its five approximation reads could run in one transient, which would save four of
+its five operating points (about a sixth of each run). Two benches keep a 50 ps step limit, since
+the trapezoidal method stopped on 'timestep too small' with a looser one (pd at fs_cold, power at
+tt).
+
+`make r10` (twenty back-to-back reads at ss_cold, refsel 3, no bench driver) was last run on the
+schematic of 32b4fad, before the array was drawn. BLS - VREF 20 ps before each isolation opening lay
+between -81.5 and -77.2 mV on both the 100 kOhm column and the 10 kOhm column beside it, within
+0.2 mV of each other, for a bitline 60 mV below VREF, so no loss from read to read was seen on the
+100 kOhm cell. It has not been run on the extracted array.
 
 ## Pins
 
@@ -168,5 +219,5 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | benches/ | ngspice testbenches |
 | scripts/ | measurement and generator scripts (Tcl) |
 | tests/ | tcltest tests, the sequencer testbench, and tests/cases with the inputs they use, the planted faults among them |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the notes on design failures |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review table, the notes on design failures, the corner crossings and the layout picture |

@@ -137,5 +137,6 @@ real offset and not a late DOUT. In that run OUT carried 8.67 fF of wire and OUT
 outputs fall together after SAE before the latch separates them, and at ss_cold that takes long
 enough for the lighter OUTB to cross the output latch's threshold first. Adding 0.53 fF to every
 OUTB in a scratch copy of the extraction moved the trip point to 8.75 mV. The bench now samples
-DOUT at the end of the 10 ns cycle. The offset rows stay open until the latch core is redrawn
+DOUT at the end of the 10 ns cycle, and the CI run of 7dc0fa0 gave 181 mV^2 at ss_cold, refsel 3,
+and 22 to 112 mV^2 elsewhere. The offset rows stay open until the latch core is redrawn
 with less wire on OUT and OUTB, or the output latch waits for the difference.
