@@ -96,11 +96,10 @@ proc readfig::at {times values when} {
     return [expr {$v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
 }
 
-# Time-weighted mean and largest deviation from it over a window
-proc readfig::window {times values from to} {
+# Time-weighted mean over a window
+proc readfig::mean_over {times values from to} {
     set area 0.0
     set span 0.0
-    set inside {}
     set previous_time {}
     foreach time $times value $values {
         if {$time < $from || $time > $to} {
@@ -111,19 +110,13 @@ proc readfig::window {times values from to} {
             set area [expr {$area + 0.5 * ($value + $previous) * $step}]
             set span [expr {$span + $step}]
         }
-        lappend inside $value
         set previous_time $time
         set previous $value
     }
     if {$span <= 0} {
         error "window $from to $to holds no data"
     }
-    set mean [expr {$area / $span}]
-    set peak 0.0
-    foreach value $inside {
-        set peak [expr {max($peak, abs($value - $mean))}]
-    }
-    return [list $mean $peak]
+    return [expr {$area / $span}]
 }
 
 # Samples inside a window, with the window's ends interpolated
@@ -196,7 +189,7 @@ proc readfig::figures {data reads} {
     if {$first_start - [lindex $times 0] < 2e-9} {
         error "less than 2 ns of VREF before the first read"
     }
-    set idle [lindex [window $times $vref [expr {$first_start - 2e-9}] $first_start] 0]
+    set idle [mean_over $times $vref [expr {$first_start - 2e-9}] $first_start]
 
     set errors 0
     set sense(1) 0.0
