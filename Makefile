@@ -6,11 +6,15 @@ export TMPDIR := /tmp
 
 .PHONY: all read test tests rules signoff r10 clean
 
-all: build/sa_seq.sp cells/sa_array.sp
+all: build/sa_seq.sp build/sa_seq_awake.ic cells/sa_array.sp
 
 build/sa_seq.sp build/sa_seq.v: rtl/sa_seq.sv rtl/synth.tcl
 	mkdir -p build
 	yosys -q -c rtl/synth.tcl
+
+# the sequencer's idle state after a wake, for the benches that start awake
+build/sa_seq_awake.ic: build/sa_seq.sp scripts/gen_awake_ic.tcl
+	tclsh scripts/gen_awake_ic.tcl build/sa_seq.sp $@
 
 cells/sa_array.sp: scripts/gen_sa_array.tcl
 	tclsh scripts/gen_sa_array.tcl $@

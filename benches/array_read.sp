@@ -17,11 +17,7 @@ RBIASS vbias_s vbias 3k
 CBIAS vbias 0 7p
 
 * cells 10k, 10k, 100k, 100k repeated; even columns read 1, odd ones 0
-.subckt cellmodel SL BL WL VSS r=10k
-RCELL SL MID {r}
-XACC MID WL BL VSS sg13_lv_nmos w=1u l=0.13u
-CBL BL VSS 200f
-.ends
+.include cellmodel.inc
 VSL0 sl0 0 {vdd*ratio+dv}
 XCELL0 sl0 bl0 vdd 0 cellmodel r=10k
 VSL1 sl1 0 {vdd*ratio-dv}

@@ -8,10 +8,12 @@
 
 * Read schedule. PD falls between clock edges 1 and 2, edge 3 releases the synchroniser, edge 4
 * loads the code, the count then runs max(WAKE, N_MIN) x 4 periods, and the first read starts
-* on the edge after READY.
+* on the edge after READY. A bench with awake = 1 starts from the sequencer's idle state after a
+* wake instead (build/sa_seq_awake.ic), PD low and READY high from the operating point, and RD
+* rises for a first read on edge 4.
 .param t_pd=4n
 .param t_edge0=1.25n
-.param n_first={5 + 4*max(wake, nmin) + first_extra}
+.param n_first={awake ? 4 + first_extra : 5 + 4*max(wake, nmin) + first_extra}
 .param t_read1={t_edge0 + tclk*n_first}
 .param t_read2={t_read1 + 4*tclk}
 .param t_read3={t_read1 + 8*tclk}
@@ -24,6 +26,8 @@
 .param t_read10={t_read1 + 36*tclk}
 .param t_read11={t_read1 + 40*tclk}
 .param t_stop={t_read1 + nreads*4*tclk + 0.5n}
+.param t_rd_from={awake ? t_read1 - tclk - 1n : t_rd}
+VAWAKE tawake 0 {t_read1 - tclk - 0.5n}
 
 * supply through 1 Ohm and 1 nH, with optional ripple
 VSUP vsup 0 dc {vdd} sin({vdd} {ripple_mv*0.5m} {ripple_hz} {ripple_delay} 0 {ripple_phase})
@@ -35,9 +39,9 @@ VREFN refn 0 {vref_nom}
 * pins, 50 Ohm and 50 ps edges
 VCLK clk_s 0 pulse(0 {vdd} {t_edge0-25p} 50p 50p {tclk/2-50p} {tclk})
 RCLK clk_s clk 50
-VPD pd_s 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+50p} 0 {t_pd_rise} 0 {t_pd_rise+50p} {vdd})
+VPD pd_s 0 pwl(0 {vdd*(1-awake)} {t_pd} {vdd*(1-awake)} {t_pd+50p} 0 {t_pd_rise} 0 {t_pd_rise+50p} {vdd})
 RPD pd_s pd 50
-VRD rd_s 0 pwl(0 0 {t_rd} 0 {t_rd+50p} {vdd})
+VRD rd_s 0 pwl(0 0 {t_rd_from} 0 {t_rd_from+50p} {vdd})
 RRD rd_s rd 50
 VWAKE0 wake0_s 0 {vdd*(wake-2*floor(wake/2))}
 RWAKE0 wake0_s wake0 50

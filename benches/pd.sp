@@ -1,5 +1,5 @@
 * pd: after one read PD rises with CLK running, then CLK stops; supply current in each state
-.param refsel=1 wake=0 dv_mv=60 flips=1 first_extra=0 nreads=1 r_hi=100k drive=1
+.param refsel=1 wake=0 awake=1 dv_mv=60 flips=1 first_extra=0 nreads=1 r_hi=100k drive=1
 .param ripple_mv=0 ripple_hz=400e6 ripple_delay=0 ripple_phase=0
 .param t_rd=1n
 .param t_pd_rise={t_read2 + 1n}
@@ -9,6 +9,8 @@
 .param t_stop_from={t_clk_stop + 10n}
 .param t_stop_to={t_stop_from + 8*tclk}
 .include macro_rig.inc
+.include ../build/sa_seq_awake.ic
+.include awake_array.ic
 .include ../cells/sa_macro.sp
 * A 200 ps step limit let the trapezoidal method stop on 'timestep too small' at fs_cold
 .tran 10p {t_stop_to + 0.1n} 0 50p
@@ -26,9 +28,10 @@ VWIN4 win4 0 {t_stop_to}
 
 .control
 set num_threads=1
-save vddn win1 win2 win3 win4 vsup#branch vdd xmac.vdd_seq xmac.vref xmac.vbias
+save vddn win1 win2 win3 win4 vsup#branch vdd xmac.vdd_seq xmac.vref xmac.vbias ready tawake
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 run
+.include awake_check.inc
 let t1 = v(win1)[0]
 let t2 = v(win2)[0]
 let t3 = v(win3)[0]

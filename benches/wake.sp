@@ -1,5 +1,5 @@
 * wake: PD falls, READY rises after the wake count, and the first read follows
-.param refsel=3 wake=0 dv_mv=60 flips=1 first_extra=0 nreads=1 r_hi=100k drive=1
+.param refsel=3 wake=0 awake=0 dv_mv=60 flips=1 first_extra=0 nreads=1 r_hi=100k drive=1
 .param ripple_mv=0 ripple_hz=400e6 ripple_delay=0 ripple_phase=0
 .param t_rd=1n t_pd_rise=1
 .include macro_rig.inc
