@@ -141,15 +141,26 @@ proc cap_cell {w l} {
 # face one channel and its diffusion contacts the other. Row entries are instance w l left
 # right gate. Rows named D are dummies, tied whole to one supply, which LVS drops. The
 # input pair and the latch NMOS pair are split in halves and placed ABBA, and the PMOS source
-# switch is split across the two ends of its row.
+# switch is split across the two ends of its row. The input boost devices (XMKB, XMKR) flank
+# the input pair, so that the outer halves see an SAE gate beside them as the inner ones see
+# the foot's.
+#
+# Each column is a mirror image about its centre line, and each net of one side of the
+# amplifier (OUT, X, IN, ON) sees the same wire as its partner. Where an ABBA pair puts both
+# nets on both sides, their tracks are twisted at the centre line. Single devices (XMEP,
+# XMEN, XMF) sit on the line. XMFH is quiet while the latch decides and has a dummy of its
+# size in the mirror place. DN1 and DN2 keep the sensing inverters' outputs away from X,
+# whose latch halves are the outer ones, since that coupling alone put every column 2.5 mV
+# further off.
 #
 # A channel lists its tracks from the bottom. A name takes a track of its own, a braced group
-# shares one, gap leaves one empty, and below, both and above pack the rest by where their
-# terminals come from, so that a Metal1 lead from one row never runs past a via of the other
-# row's net.
+# shares one, gap leaves one empty, {twist A gap B} lays A and B as a twisted pair, and
+# below, both and above pack the rest by where their terminals come from, so that a Metal1
+# lead from one row never runs past a via of the other row's net.
 set floor_plan {
     channel out_gates {LATRST gap above}
     row latch_n n down {
+        DN6   0.5  0.13 VSS VSS VSS
         XMON  0.74 0.13 DOUT VSS QB
         XMQ2  0.5  0.13 VSS NQ1 QB
         XMQ1  0.5  0.13 NQ1 Q SETB
@@ -164,6 +175,7 @@ set floor_plan {
     }
     channel out_nodes {VSS below both above VDD}
     row latch_p p up {
+        DP3   0.4  0.13 VDD VDD VDD
         XMOP  1.12 0.13 DOUT VDD QB
         XMQ4  0.4  0.13 VDD Q QB
         XMQ3  0.6  0.13 Q VDD SETB
@@ -176,51 +188,51 @@ set floor_plan {
         XMR6  0.4  0.13 VDD QB RSTB
         XMRP  0.5  0.13 RSTB VDD LATRST
     }
-    channel core_gates_p {below SAE gap VDD PREOB gap CAN gap CANB gap OUTB gap OUT}
+    channel core_gates_p {below SAE gap VDD PREOB gap CAN gap CANB gap {OUT OUTB}}
     row core_p p down {
-        XMPSA 1.0  0.13 VDD PS CAN
-        XMS1P 0.5  0.5  VDD ON OUT
-        XMPO  0.5  0.13 VDD OUT PREOB
         DP1   0.6  0.2  VDD VDD VDD
-        XMP1  0.6  0.2  PS OUT OUTB
-        XMEP  0.6  0.25 OUT OUTB CANB
-        XMP2  0.6  0.2  OUTB PS OUT
-        DP2   0.6  0.2  VDD VDD VDD
-        XMPOB 0.5  0.13 OUTB VDD PREOB
-        XMS2P 0.5  0.5  OBN VDD OUTB
+        XMPSA 1.0  0.13 VDD PS CAN
+        XMPO  0.5  0.13 OUT VDD PREOB
+        XMS1P 0.5  0.5  ON VDD OUT
+        XMP2  0.6  0.2  PS OUTB OUT
+        XMEP  0.6  0.25 OUTB OUT CANB
+        XMP1  0.6  0.2  OUT PS OUTB
+        XMS2P 0.5  0.5  VDD OBN OUTB
+        XMPOB 0.5  0.13 VDD OUTB PREOB
         XMPSB 1.0  0.13 PS VDD CAN
+        DP2   0.6  0.2  VDD VDD VDD
     }
-    channel core_nodes {VDD below gap OUT gap OUTB gap {ON OBN} above VSS}
+    channel core_nodes {VDD {ON OBN} PS {twist X gap Y} gap {twist OUT gap OUTB} VSS}
     row core_n n up {
         XMS1N 0.5  0.13 VSS ON OUT
         DN1   0.5  0.2  VSS VSS VSS
         XMN1A 0.5  0.2  X OUT OUTB
-        XMN2A 0.5  0.2  Y OUTB OUT
-        XMEN  0.3  0.5  OUT OUTB CAN
-        XMN2B 0.5  0.2  OUTB Y OUT
+        XMN2A 0.5  0.2  OUTB Y OUT
+        XMEN  0.3  0.5  OUTB OUT CAN
+        XMN2B 0.5  0.2  Y OUTB OUT
         XMN1B 0.5  0.2  OUT X OUTB
         DN2   0.5  0.2  VSS VSS VSS
         XMS2N 0.5  0.13 OBN VSS OUTB
     }
-    channel core_gates_n {OUTB gap OUT gap VSS CAN gap SAE gap gap IN gap INB above}
+    channel core_gates_n {{twist OUT gap OUTB} gap CAN VSS PREIB SAE gap gap {twist IN gap INB}}
     row input_n n down {
-        XMF   2.0  0.13 VSS COM SAE
-        XMKB  0.5  0.5  IN IN SAE
         XMDB  0.3  0.5  IN X CAN
-        DN3   0.5  0.25 VSS VSS VSS
+        DN5   1.0  0.13 VSS VSS VSS
+        XMKB  0.5  0.5  IN IN SAE
         XMN3A 0.5  0.25 COM X IN
         XMN4A 0.5  0.25 COM Y INB
+        XMF   2.0  0.13 COM VSS SAE
         XMN4B 0.5  0.25 Y COM INB
         XMN3B 0.5  0.25 X COM IN
-        DN4   0.5  0.25 VSS VSS VSS
-        XMDR  0.3  0.5  Y INB CAN
         XMKR  0.5  0.5  INB INB SAE
-        XMFH  1.0  0.13 COM VSS PREIB
+        XMFH  1.0  0.13 VSS COM PREIB
+        XMDR  0.3  0.5  Y INB CAN
     }
-    channel input_nodes {VSS below IN INB above VDD}
+    channel input_nodes {VSS gap {twist X gap Y} gap COM {IN INB} VDD}
     row input_p p up {
-        XMPI  0.5  0.13 VDD IN PREIB
-        XMPIB 0.5  0.13 INB VDD PREIB
+        XMPI  0.5  0.13 IN VDD PREIB
+        DP4   0.5  0.13 VDD VDD VDD
+        XMPIB 0.5  0.13 VDD INB PREIB
     }
     channel input_gates {PREIB VDD}
     capacitors
@@ -242,6 +254,10 @@ set floor_plan {
     }
     channel switch_gates_p {VDD REFBB ISOB REFRB}
 }
+
+# Nets of the two sides, mirrored about the centre line, and nets that are their own image
+set mirror_pairs {OUT OUTB X Y ON OBN IN INB}
+set self_mirrored {SAE CAN CANB PREOB PREIB COM PS}
 
 # Lines along the row: each is a whole track of its channel, abutting from column to column
 set full_lines {
@@ -285,25 +301,53 @@ while {$position < [llength $words]} {
 
 # device cells and their widths
 array set row_devices {}
+
+# Devices listed here share their left diffusion with the right one of the device before,
+# which must be the same net and width, as in one device of several fingers
+set shared_diffusion {XMEP XMP1}
+
+# each device's origin from the row's left edge, and the row's width
+proc row_origins {devices} {
+    global device_geometry device_gap shared_diffusion
+    set origins {}
+    set x 0.0
+    set previous ""
+    foreach device $devices {
+        lassign $device instance cell left right gate x1 x2
+        if {$instance in $shared_diffusion && $previous ne ""} {
+            lassign $previous other other_cell other_origin other_net
+            if {$other_net ne $left || [lindex [dict get $device_geometry($other_cell) diffusion] 1] \
+                    != [lindex [dict get $device_geometry($cell) diffusion] 1]} {
+                error "$instance cannot share its diffusion with $other"
+            }
+            lassign [dict get $device_geometry($other_cell) right] a - b -
+            lassign [dict get $device_geometry($cell) left] c - d -
+            set origin [expr {$other_origin + ($a + $b) / 2.0 - ($c + $d) / 2.0}]
+        } else {
+            set origin [expr {$x - $x1}]
+        }
+        lappend origins $origin
+        set x [expr {$origin + $x2 + $device_gap}]
+        set previous [list $instance $cell $origin $right]
+    }
+    return [list $origins [expr {$x - $device_gap}]]
+}
 set widest 0.0
 foreach entry $entries {
     if {[lindex $entry 0] ne "row"} continue
     lassign $entry - name kind side devices
     set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     set placed {}
-    set width 0.0
     foreach {instance w l left right gate} $devices {
         set cell [device_cell $type $w $l $side]
         lassign [dict get $device_geometry($cell) extent] x1 - x2 -
         lappend placed [list $instance $cell $left $right $gate $x1 $x2]
-        set width [expr {$width + $x2 - $x1 + $device_gap}]
     }
-    set width [expr {$width - $device_gap}]
     set row_devices($name) $placed
-    set widest [expr {max($widest, $width)}]
+    set widest [expr {max($widest, [lindex [row_origins $placed] 1])}]
 }
 
-# A tie sits at the left end of every row, and each row's devices are centred on the column
+# A tie sits at each end of every row, and each row's devices are centred on the column
 set tie_x 0.8
 set tie_clear [expr {$tie_x + 0.22 + $device_gap}]
 set cap_size 6.3
@@ -333,16 +377,11 @@ for {set i 0} {$i < [llength $entries]} {incr i} {
         set diffusion_channel $below_channel
         set diffusion_from above
     }
-    set width 0.0
-    foreach device $row_devices($name) {
-        lassign $device instance cell left right gate x1 x2
-        set width [expr {$width + $x2 - $x1 + $device_gap}]
-    }
-    set x [expr {$centre - ($width - $device_gap) / 2.0}]
+    lassign [row_origins $row_devices($name)] origins width
     set placed {}
-    foreach device $row_devices($name) {
+    foreach device $row_devices($name) offset $origins {
         lassign $device instance cell left right gate x1 x2
-        set origin [expr {$x - $x1}]
+        set origin [expr {$centre - $width / 2.0 + $offset}]
         lappend placed [list $instance $cell $origin $left $right $gate]
         set geometry $device_geometry($cell)
         foreach {net group channel from} [list $left left $diffusion_channel $diffusion_from \
@@ -351,10 +390,11 @@ for {set i 0} {$i < [llength $entries]} {incr i} {
             lappend terminals [list $net $channel $from [expr {$origin + ($b1 + $b3) / 2.0}] \
                 $name $instance $group]
         }
-        set x [expr {$origin + $x2 + $device_gap}]
     }
     set row_x($name) $placed
-    lappend terminals [list [tie_side $kind] $diffusion_channel $diffusion_from $tie_x $name tie tie]
+    foreach x [list $tie_x [expr {$pitch - $tie_x}]] {
+        lappend terminals [list [tie_side $kind] $diffusion_channel $diffusion_from $x $name tie tie]
+    }
 }
 
 # ---- points fixed by the capacitors and the column's edges ----
@@ -434,7 +474,7 @@ proc is_full {channel net} {
 # Every local piece of a net spans the net's whole extent, so that one Metal3 piece can land
 # on all of them without growing into a neighbour on the track. The sense nodes have tracks
 # of their own and keep their own extent.
-set own_extent {OUT OUTB IN INB SAE CAN PREIB}
+set own_extent {OUT OUTB IN INB X Y SAE CAN PREIB}
 array set hull {}
 foreach key [array names span] {
     lassign [split $key ,] channel net
@@ -451,6 +491,32 @@ foreach key [array names span] {
     lassign [split $key ,] channel net
     if {[is_full $channel $net] || $net in $own_extent} continue
     set span($key) $hull($net)
+}
+
+# mirrored extents: a side net takes the union of its own and its partner's image, and a
+# net that is its own image is made symmetric about the centre line
+proc mirror_span {span} {
+    global pitch
+    lassign $span a b
+    return [list [expr {$pitch - $b}] [expr {$pitch - $a}]]
+}
+foreach {left right} $mirror_pairs {
+    foreach key [array names span *,$left] {
+        set channel [lindex [split $key ,] 0]
+        if {[is_full $channel $left] || ![info exists span($channel,$right)]} continue
+        lassign $span($key) a1 a2
+        lassign [mirror_span $span($channel,$right)] b1 b2
+        set span($key) [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
+        set span($channel,$right) [mirror_span $span($key)]
+    }
+}
+foreach net $self_mirrored {
+    foreach key [array names span *,$net] {
+        if {[is_full [lindex [split $key ,] 0] $net]} continue
+        lassign $span($key) a b
+        lassign [mirror_span $span($key)] c d
+        set span($key) [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
+    }
 }
 
 # Metal2 piece of a net in a channel, at least 0.8 um long for its area
@@ -473,13 +539,22 @@ proc segment {channel net} {
 proc fits_track {pieces a b} {
     foreach piece $pieces {
         lassign $piece net c d
-        if {$a < $d + 0.3 && $b > $c - 0.3} { return 0 }
+        if {$a < $d + 0.3 - 1e-6 && $b > $c - 0.3 + 1e-6} { return 0 }
     }
     return 1
 }
 
 # tracks(channel): list of tracks, bottom first, each a list of {net a b}
 array set tracks {}
+
+# A twisted pair takes two tracks with a gap between them and swaps them at the centre line,
+# so that each net of the pair runs half its length beside either neighbour. The two nets
+# cross in mirror-image steps, one on Metal3 and one on Metal4. The inner ends of the upper
+# track reach the leads of the devices on the centre line.
+set twists {}
+set twist_step 0.35
+set twist_lower_end 0.2
+set twist_inner 0.165
 foreach entry $entries {
     if {[lindex $entry 0] ne "channel"} continue
     lassign $entry - channel order
@@ -489,7 +564,9 @@ foreach entry $entries {
     }
     set listed {}
     foreach item $order {
-        if {$item ni {below both above gap}} { lappend listed {*}$item }
+        if {$item ni {below both above gap}} {
+            lappend listed {*}[lsearch -all -inline -not -exact $item twist]
+        }
     }
     foreach net $present {
         if {[info exists full_channel($net)] && $full_channel($net) eq $channel && $net ni $listed} {
@@ -526,6 +603,26 @@ foreach entry $entries {
         set pieces {}
         if {$item eq "gap"} {
             lappend channel_tracks {}
+            continue
+        }
+        if {[lindex $item 0] eq "twist"} {
+            set lower [lindex $item 1]
+            set upper [lindex $item end]
+            if {[lindex $item 2] ne "gap"} {
+                error "twisted pair $lower $upper in $channel needs a gap between its tracks"
+            }
+            lassign [segment $channel $lower] a1 a2
+            lassign [segment $channel $upper] b1 b2
+            if {$a1 > $centre - 0.6 || $b2 < $centre + 0.9} {
+                error "$lower and $upper in $channel do not cross the centre line"
+            }
+            set t [llength $channel_tracks]
+            lappend twists [list $channel $t [expr {$t + 2}] $lower $upper]
+            set lower_track [list [list $lower $a1 [expr {$centre - $twist_lower_end}]] \
+                [list $upper [expr {$centre + $twist_lower_end}] $b2]]
+            set upper_track [list [list $upper $b1 [expr {$centre - $twist_inner}]] \
+                [list $lower [expr {$centre + $twist_inner}] $a2]]
+            lappend channel_tracks $lower_track {} $upper_track
             continue
         }
         foreach net $item {
@@ -613,16 +710,27 @@ foreach entry $entries {
 }
 set column_top [grid [expr {$y + 0.2}]]
 
-proc track_of {channel net} {
+# track of net in channel, or with x the track of its piece nearest x
+proc track_of {channel net {x ""}} {
     global tracks track_y
     set t 0
+    set best ""
     foreach track $tracks($channel) {
         foreach piece $track {
-            if {[lindex $piece 0] eq $net} {
+            if {[lindex $piece 0] ne $net} continue
+            if {$x eq ""} {
                 return [list [lindex $track_y($channel) $t] $t]
+            }
+            lassign $piece - a b
+            set distance [expr {max($a - $x, $x - $b, 0.0)}]
+            if {$best eq "" || $distance < [lindex $best 0]} {
+                set best [list $distance [lindex $track_y($channel) $t] $t]
             }
         }
         incr t
+    }
+    if {$best ne ""} {
+        return [lrange $best 1 2]
     }
     error "$net has no track in $channel"
 }
@@ -633,6 +741,14 @@ proc track_of {channel net} {
 set verticals [list \
     [list VSS $rail_inset 0.0 $column_top 0.3] \
     [list VDD [expr {$pitch - $rail_inset}] 0.0 $column_top 0.3]]
+
+# no other Metal3 near a crossing of a twisted pair
+foreach twist $twists {
+    lassign $twist channel t t_high lower upper
+    set y_low [lindex $track_y($channel) $t]
+    set y_high [lindex $track_y($channel) $t_high]
+    lappend verticals [list $lower $centre [expr {$y_low - 0.15}] [expr {$y_high + 0.15}] 1.3 keepout]
+}
 
 proc vertical_fits {net x y1 y2} {
     global verticals pitch edge_clear
@@ -650,7 +766,7 @@ proc vertical_fits {net x y1 y2} {
 # a net's piece on a track may grow to reach x unless a neighbour on the track is in the way
 proc reach {channel net x} {
     global tracks
-    lassign [track_of $channel $net] y t
+    lassign [track_of $channel $net $x] y t
     set track [lindex $tracks($channel) $t]
     set others {}
     foreach piece $track {
@@ -660,9 +776,17 @@ proc reach {channel net x} {
             lappend others $piece
         }
     }
-    set a [expr {min($a, $x - 0.15)}]
-    set b [expr {max($b, $x + 0.15)}]
-    if {![fits_track $others $a $b]} { return "" }
+    if {$x - 0.15 >= $a && $x + 0.15 <= $b} {
+        return [list $t $track]
+    }
+    if {$x - 0.15 < $a} {
+        set grown [list [expr {$x - 0.15}] $a]
+        set a [lindex $grown 0]
+    } else {
+        set grown [list $b [expr {$x + 0.15}]]
+        set b [lindex $grown 1]
+    }
+    if {![fits_track $others {*}$grown]} { return "" }
     return [list $t [concat $others [list [list $net $a $b]]]]
 }
 
@@ -675,11 +799,11 @@ foreach channel [array names tracks] {
     }
 }
 
-proc link_span {net channels} {
+proc link_span {net channels {x ""}} {
     global column_top
     set ends {}
     foreach channel $channels {
-        lappend ends [lindex [track_of $channel $net] 0]
+        lappend ends [lindex [track_of $channel $net $x] 0]
     }
     if {$net eq "DOUT" && [lindex $channels 0] eq "out_nodes"} { lappend ends 0.0 }
     if {$net eq "BL"} { lappend ends $column_top }
@@ -696,79 +820,117 @@ proc link_span {net channels} {
     return [list $y1 $y2]
 }
 
-# Finds a place for one Metal3 piece of net joining channels, and draws its pieces out to it
-proc place_link {net channels} {
-    global forced_x terminals centre verticals drops tracks anchor
-    lassign [link_span $net $channels] y1 y2
+# Metal3 places fixed in advance, and nets that take a mirrored pair of Metal3 pieces. The
+# phase lines cross the core near the column's edges, away from the sense nodes' Metal3.
+array set link_x {}
+set drops {}
+set twin_links {CAN PREIB}
+set link_x(SAE) [expr {$centre - 6.5}]
+set link_x(CAN) [expr {$centre - 5.0}]
+set link_x(PREIB) [expr {$centre - 5.0}]
+
+proc link_candidates {net channels} {
+    global forced_x link_x terminals centre
     if {[info exists forced_x($net)]} {
-        set candidates [list $forced_x($net)]
-    } else {
-        set xs {}
-        foreach terminal $terminals {
-            lassign $terminal tnet channel from x
-            if {$tnet eq $net && $channel in $channels && ![is_full $channel $net]} { lappend xs $x }
-        }
-        if {[llength $xs] == 0} { set xs [list $centre] }
-        set middle [median $xs]
-        set candidates {}
-        foreach x $xs { lappend candidates [list $x [expr {abs($x - $middle)}]] }
-        for {set step 1} {$step < 72} {incr step} {
-            foreach sign {-1 1} {
-                set x [expr {$middle + $sign * $step * 0.25}]
-                lappend candidates [list $x [expr {abs($x - $middle) + 0.01}]]
-            }
-        }
-        set candidates [lmap candidate [lsort -real -index 1 $candidates] {lindex $candidate 0}]
-        if {[info exists anchor($net)]} {
-            set terminal [lsearch -inline -index 5 $terminals $anchor($net)]
-            set candidates [linsert $candidates 0 [lindex $terminal 3]]
+        return [list $forced_x($net)]
+    }
+    if {[info exists link_x($net)]} {
+        return [list $link_x($net)]
+    }
+    set xs {}
+    foreach terminal $terminals {
+        lassign $terminal tnet channel from x
+        if {$tnet eq $net && $channel in $channels && ![is_full $channel $net]} { lappend xs $x }
+    }
+    if {[llength $xs] == 0} { set xs [list $centre] }
+    set middle [median $xs]
+    set candidates {}
+    foreach x $xs { lappend candidates [list $x [expr {abs($x - $middle)}]] }
+    for {set step 1} {$step < 72} {incr step} {
+        foreach sign {-1 1} {
+            set x [expr {$middle + $sign * $step * 0.25}]
+            lappend candidates [list $x [expr {abs($x - $middle) + 0.01}]]
         }
     }
-    foreach x $candidates {
+    return [lmap candidate [lsort -real -index 1 $candidates] {lindex $candidate 0}]
+}
+
+# Draws one Metal3 piece of net at x if it fits and every track piece can reach it
+proc try_link {net channels x} {
+    global verticals drops tracks
+    lassign [link_span $net $channels $x] y1 y2
+    if {![vertical_fits $net $x $y1 $y2]} { return 0 }
+    set updates {}
+    foreach channel $channels {
+        if {[is_full $channel $net]} continue
+        set update [reach $channel $net $x]
+        if {$update eq ""} { return 0 }
+        lappend updates $channel $update
+    }
+    foreach {channel update} $updates {
+        lassign $update t track
+        lset tracks($channel) $t $track
+    }
+    lappend verticals [list $net $x $y1 $y2 0.2]
+    foreach channel $channels {
+        lappend drops [list $net $x [lindex [track_of $channel $net $x] 0]]
+    }
+    return 1
+}
+
+# Finds a place for one Metal3 piece of net joining channels, and draws its pieces out to it.
+# With a partner, the partner's piece goes to the mirror image of the same place.
+proc place_link {net channels {partner ""} {partner_channels {}}} {
+    global verticals drops tracks pitch centre
+    foreach x [link_candidates $net $channels] {
         set x [grid $x]
-        if {![vertical_fits $net $x $y1 $y2]} continue
-        set reachable 1
-        set updates {}
-        foreach channel $channels {
-            if {[is_full $channel $net]} continue
-            set update [reach $channel $net $x]
-            if {$update eq ""} {
-                set reachable 0
-                break
-            }
-            lappend updates $channel $update
-        }
-        if {!$reachable} continue
-        foreach {channel update} $updates {
-            lassign $update t track
-            lset tracks($channel) $t $track
-        }
-        lappend verticals [list $net $x $y1 $y2 0.2]
-        foreach channel $channels {
-            lappend drops [list $net $x [lindex [track_of $channel $net] 0]]
-        }
-        return 1
+        if {$partner ne "" && $x > $centre - 0.3} continue
+        set saved [list [array get tracks] $verticals $drops]
+        if {![try_link $net $channels $x]} continue
+        if {$partner eq ""} { return 1 }
+        if {[try_link $partner $partner_channels [grid [expr {$pitch - $x}]]]} { return 1 }
+        lassign $saved state verticals drops
+        array set tracks $state
     }
     return 0
 }
 
-# SAE crosses the latch beside the foot, away from the outputs
-array set anchor {SAE XMF}
+proc channels_of {net} {
+    global net_channels
+    return [lsort -command {apply {{a b} {
+        expr {[lindex $::track_y($a) 0] < [lindex $::track_y($b) 0] ? -1 : 1}}}} $net_channels($net)]
+}
+
+array set partner {}
+foreach {left right} $mirror_pairs {
+    set partner($left) $right
+}
+foreach net $twin_links {
+    set partner($net) $net
+}
 
 set pending {}
 foreach net [array names net_channels] {
-    if {$net in $supplies} continue
-    set channels [lsort -command {apply {{a b} {
-        expr {[lindex $::track_y($a) 0] < [lindex $::track_y($b) 0] ? -1 : 1}}}} $net_channels($net)]
+    if {$net in $supplies || $net in [lmap {a b} $mirror_pairs {set b}]} continue
+    set channels [channels_of $net]
     if {[llength $channels] < 2 && ![info exists forced_x($net)] && $net ni {DOUT BL}} continue
     lassign [link_span $net $channels] y1 y2
-    set priority [expr {[info exists forced_x($net)] ? 1e6 : $y2 - $y1}]
+    set priority [expr {$y2 - $y1}]
+    if {[info exists forced_x($net)] || [info exists link_x($net)]} { set priority 1e6 }
+    if {[info exists partner($net)]} { set priority [expr {$priority + 1e5}] }
     lappend pending [list $net $channels $priority]
 }
 
 # A net that finds no single place is joined channel to channel
 foreach item [lsort -real -decreasing -index 2 [lsort -index 0 $pending]] {
     lassign $item net channels
+    if {[info exists partner($net)]} {
+        if {[info exists forced_x($partner($net))]} {
+            set other $partner($net)
+            if {[place_link $net $channels] && [place_link $other [channels_of $other]]} continue
+        } elseif {[place_link $net $channels $partner($net) [channels_of $partner($net)]]} continue
+        error "no mirrored place for the Metal3 of $net"
+    }
     if {[place_link $net $channels]} continue
     if {[llength $channels] < 2} {
         error "no place for the Metal3 of $net"
@@ -825,12 +987,12 @@ foreach entry $entries {
                 set box [list [expr {$origin - 0.13}] [lindex $box 1] [expr {$origin + 0.13}] [lindex $box 3]]
             }
             lappend shapes [list metal1 $net {*}$box]
-            set track [lindex [track_of $channel $net] 0]
-            lead $net [expr {($b1 + $b3) / 2.0 + $origin}] $box $track
+            set x [expr {($b1 + $b3) / 2.0 + $origin}]
+            lead $net $x $box [lindex [track_of $channel $net $x] 0]
         }
     }
 
-    # tie at the row's left end, on the diffusion side
+    # ties at the row's ends, on the diffusion side
     set supply [tie_side $kind]
     set track [lindex [track_of $diffusion_channel $supply] 0]
     if {$side eq "down"} {
@@ -842,9 +1004,11 @@ foreach entry $entries {
     }
     set contact [expr {$kind eq "n" ? "psc" : "nsc"}]
     set implant [expr {$kind eq "n" ? "psd" : "nsd"}]
-    rect $implant [expr {$tie_x - 0.22}] $t1 [expr {$tie_x + 0.22}] $t2
-    rect $contact [expr {$tie_x - 0.15}] [expr {$t1 + 0.07}] [expr {$tie_x + 0.15}] [expr {$t2 - 0.07}]
-    lead $supply $tie_x [list [expr {$tie_x - 0.15}] [expr {$t1 + 0.07}] [expr {$tie_x + 0.15}] [expr {$t2 - 0.07}]] $track
+    foreach x [list $tie_x [expr {$pitch - $tie_x}]] {
+        rect $implant [expr {$x - 0.22}] $t1 [expr {$x + 0.22}] $t2
+        rect $contact [expr {$x - 0.15}] [expr {$t1 + 0.07}] [expr {$x + 0.15}] [expr {$t2 - 0.07}]
+        lead $supply $x [list [expr {$x - 0.15}] [expr {$t1 + 0.07}] [expr {$x + 0.15}] [expr {$t2 - 0.07}]] $track
+    }
 
     # one well along the whole row, so that wells join from column to column
     if {$kind eq "p"} {
@@ -868,13 +1032,43 @@ foreach channel [array names tracks] {
 
 # Metal3 verticals and their vias onto the tracks
 foreach vertical $verticals {
-    lassign $vertical net x y1 y2 width
+    lassign $vertical net x y1 y2 width keepout
+    if {$keepout ne ""} continue
     rect metal3 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2 $net
 }
 foreach drop $drops {
     lassign $drop net x y
     square via2 $x $y 0.1 $net
 }
+
+# crossings of the twisted pairs: the lower net steps up on Metal3, the upper steps down on
+# Metal4 along the mirror image of the same path
+foreach twist $twists {
+    lassign $twist channel t t_high lower upper
+    set y_low [lindex $track_y($channel) $t]
+    set y_high [lindex $track_y($channel) $t_high]
+    set y_mid [expr {($y_low + $y_high) / 2.0}]
+    set x_left [expr {$centre - $twist_step}]
+    set x_right [expr {$centre + $twist_step}]
+    square via2 $x_left $y_low 0.1 $lower
+    square via2 $x_right $y_high 0.1 $lower
+    set a [expr {$x_left - 0.1}]
+    set b [expr {$x_right + 0.1}]
+    rect metal3 $a [expr {$y_low - 0.15}] [expr {$a + 0.2}] [expr {$y_mid + 0.1}] $lower
+    rect metal3 $a [expr {$y_mid - 0.1}] $b [expr {$y_mid + 0.1}] $lower
+    rect metal3 [expr {$b - 0.2}] [expr {$y_mid - 0.1}] $b [expr {$y_high + 0.15}] $lower
+    foreach {x y} [list $x_left $y_high $x_right $y_low] {
+        square via2 $x $y 0.1 $upper
+        rect metal3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}] $upper
+        square via3 $x $y 0.1 $upper
+    }
+    set a [expr {$x_left - 0.15}]
+    set b [expr {$x_right + 0.15}]
+    rect metal4 $a [expr {$y_mid - 0.15}] [expr {$a + 0.3}] [expr {$y_high + 0.15}]
+    rect metal4 $a [expr {$y_mid - 0.15}] $b [expr {$y_mid + 0.15}]
+    rect metal4 [expr {$b - 0.3}] [expr {$y_low - 0.15}] $b [expr {$y_mid + 0.15}]
+}
+
 foreach channel [array names tracks] {
     foreach supply $supplies {
         if {[catch {track_of $channel $supply} found]} continue
@@ -982,7 +1176,11 @@ proc port_index {net} {
 
 proc vertical_of {net} {
     global verticals
-    return [lsearch -inline -index 0 $verticals $net]
+    foreach vertical $verticals {
+        if {[lindex $vertical 0] eq $net && [lindex $vertical 5] eq ""} {
+            return $vertical
+        }
+    }
 }
 
 for {set column 0} {$column < $columns} {incr column} {
@@ -993,7 +1191,7 @@ for {set column 0} {$column < $columns} {incr column} {
     pin DOUT$column metal3 [expr {$x0 + $x}] 0.1 [port_index DOUT$column]
     foreach {net channel} {BLS switch_nodes RFS switch_nodes OUT core_nodes OUTB core_nodes} {
         lassign [vertical_of $net] - x
-        pin $net$column metal3 [expr {$x0 + $x}] [lindex [track_of $channel $net] 0] ""
+        pin $net$column metal3 [expr {$x0 + $x}] [lindex [track_of $channel $net $x] 0] ""
     }
 }
 

@@ -140,3 +140,21 @@ OUTB in a scratch copy of the extraction moved the trip point to 8.75 mV. The be
 DOUT at the end of the 10 ns cycle, and the CI run of 7dc0fa0 gave 181 mV^2 at ss_cold, refsel 3,
 and 22 to 112 mV^2 elsewhere. The offset rows stay open until the latch core is redrawn
 with less wire on OUT and OUTB, or the output latch waits for the difference.
+
+## Benches: offset reads in one transient
+The five approximation reads of the offset bench were run back to back in one transient, stopped
+at each read's end to set the source lines for the next (tt, no mismatch: 24 s against 35 s a
+run). The trip points moved from read to read, though. At ss_cold, refsel 3, with every source
+line held at one level, columns at 5 and 12.5 mV above VREF read 0 for the first two or three
+reads and 1 after that, because VREF droops by a few millivolts over back-to-back reads while the
+levels are set against its idle value. The offset bench therefore keeps one transient a read,
+each from the idle operating point.
+
+## Benches: awake start and the output latches
+The whole-macro benches other than wake now start from the sequencer's idle state after a wake,
+held by initial conditions on its flops. At ss_cold the operating point then left six output
+latches at about 0.85 V, between their states, and DOUT drifted through the first read
+(8 transitions outside SAE, read bench). The latches are now cleared by initial conditions too,
+as LATRST leaves them after power-down, and every awake bench checks READY and DOUT before the
+first read and stops if either is off. ngspice rejects an expression on a node that is not there,
+and signoff counts a skipped node as an error, so the latch nodes are named as extracted only.
