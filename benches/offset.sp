@@ -3,6 +3,10 @@
 .param ratio={refsel==3 ? 5/12 : (refsel+1)/12}
 .param vref_nom={vdd*ratio}
 .param t0=0
+
+* A 1 TOhm shunt on every node. At the first iteration the bitlines hang on devices still off, and
+* the operating point failed now and then at ss_cold without it.
+.options rshunt=1e12
 .param tclk=2.5n
 
 VSUP vsup 0 {vdd}

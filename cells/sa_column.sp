@@ -42,11 +42,13 @@ XMDR INB CAN Y VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 
 * input boost
 * When SAE rises each of these forms its channel from IN or INB alone, which lifts both
-* inputs by about 0.1 V as sensing starts. The isolation and RFS gates move BLS and RFS by
-* tens of millivolts either way when they open, depending on the level, and the lift keeps
-* the input pair above 8 uA a side at every corner and tap.
-XMKB IN SAE IN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XMKR INB SAE INB VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+* inputs as sensing starts. The isolation and RFS gates move BLS and RFS by tens of millivolts
+* either way when they open, depending on the level, and the lift keeps the input pair above
+* 8 uA a side at every corner and tap. At 1.5 um rather than 0.5 um the larger input current
+* discharges the drawn outputs' wiring, 1.3 ns from SAE to the falling output at ss_cold
+* against 2.0 ns.
+XMKB IN SAE IN VSS sg13_lv_nmos w=1.5u l=0.5u ng=1
+XMKR INB SAE INB VSS sg13_lv_nmos w=1.5u l=0.5u ng=1
 
 * input precharge
 XMPI IN PREIB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1

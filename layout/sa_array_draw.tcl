@@ -218,13 +218,13 @@ set floor_plan {
     row input_n n down {
         XMDB  0.3  0.5  IN X CAN
         DN5   1.0  0.13 VSS VSS VSS
-        XMKB  0.5  0.5  IN IN SAE
+        XMKB  1.5  0.5  IN IN SAE
         XMN3A 0.5  0.25 COM X IN
         XMN4A 0.5  0.25 COM Y INB
         XMF   2.0  0.13 COM VSS SAE
         XMN4B 0.5  0.25 Y COM INB
         XMN3B 0.5  0.25 X COM IN
-        XMKR  0.5  0.5  INB INB SAE
+        XMKR  1.5  0.5  INB INB SAE
         XMFH  1.0  0.13 VSS COM PREIB
         XMDR  0.3  0.5  Y INB CAN
     }
