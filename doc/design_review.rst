@@ -201,9 +201,11 @@ Review of the first landing
        REFR_EN straight from its flop. RFS floated first and followed the supply ripple alone,
        which moved IN - INB by about 8 mV towards 0. Both enables now come from the same flop
        through the same kit AND gate.
-     - Row ripple_sync_margin at ss_cold; the trace runs are recorded in the design failures.
-     - runs; every read was right in the trace on the schematic, and the row is open on the
-       extracted array for its systematic offset at ss_cold (pending)
+     - Row ripple_sync_margin at every corner; the trace runs are recorded in the design
+       failures. The ripple benches now start from the awake idle state, so their first read
+       follows an idle period rather than the wake. The first read after wake is checked by the
+       wake bench (row wake_first_read_correct), without ripple.
+     - runs
    * - L5
      - CI spent 23,000 to 29,000 CPU-s, over three hours on two cores.
      - high

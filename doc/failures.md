@@ -114,7 +114,7 @@ Loaded with the drawn array instead of 80 fF each, the phase drivers left only 8
 SAE turning off and BIAS turning on at fs_cold (phase_gap, extracted). SAE's output stage is
 now twice the size of the others, which gives 114 ps at fs_cold.
 
-## Macro: reads at ss_cold on the extracted array (open)
+## Macro: reads at ss_cold on the extracted array
 On the schematic the latch resolved 0.36 ns after SAE at ss_cold. On the extracted array it is
 the slowest part of the read, and at ss_cold DOUT is not always valid at the end of the 10 ns
 cycle (read bench, extracted). The first drawn array gave 1.77 ns at tt already. The redrawn one
@@ -126,9 +126,17 @@ OUTB (8.7 and 8.2 fF of wire against 8.1 and 9.5), shortened SAE's first driver 
 from 0.3 to 0.5 um. That left 0 and 4 wrong bits at refsel 0 and 3, but the sense time grew to
 1.67 and 1.96 ns with the larger inverter gates on the outputs. The cause left is the wire on OUT
 and OUTB in a latch core of separate devices. The next step is a compact core with shared
-diffusion, so the rows stay open with these figures.
+diffusion.
 
-## Macro: systematic offset at ss_cold on the extracted array (open)
+The fourth attempt drew the latch core mirror-symmetric (next entry) and came out slower, 2.02 ns
+and 12 wrong bits at ss_cold, refsel 3, because the twisted tracks put 9.1 to 9.2 fF on each
+output. The fifth attempt took the cause from the other side: the falling output is discharged
+by the input pair, whose gates sit just above threshold after cancellation, so the input boost
+devices grew from 0.5 to 1.5 um. On the symmetric layout this gave 1.29 ns, a 9.8 ns cycle and no
+wrong bit at ss_cold, refsel 3 (read bench, extracted), with 1.0 um giving 1.57 ns. Active power
+rose from 1.084 to 1.090 mW at tt and the phase gap stayed at 110 ps at fs_cold.
+
+## Macro: systematic offset at ss_cold on the extracted array
 The offset bench on the extracted array gave os_ms of 30 to 60 mV^2 at tt, ff_hot and fs_cold,
 62 to 112 mV^2 at sf_hot, and 350 to 700 mV^2 at ss_cold (CI run of 66d952a, ten samples a tap,
 DOUT sampled 9 ns after the read starts). Without mismatch every column at ss_cold, refsel 3,
@@ -138,8 +146,17 @@ outputs fall together after SAE before the latch separates them, and at ss_cold 
 enough for the lighter OUTB to cross the output latch's threshold first. Adding 0.53 fF to every
 OUTB in a scratch copy of the extraction moved the trip point to 8.75 mV. The bench now samples
 DOUT at the end of the 10 ns cycle, and the CI run of 7dc0fa0 gave 181 mV^2 at ss_cold, refsel 3,
-and 22 to 112 mV^2 elsewhere. The offset rows stay open until the latch core is redrawn
-with less wire on OUT and OUTB, or the output latch waits for the difference.
+and 22 to 112 mV^2 elsewhere.
+
+The couplings of column 3 showed more than the OUT/OUTB difference: X carried 7.95 fF against
+Y's 7.12, X-COM 1.81 fF against Y-COM 0.47, OUT-SAE 0.096 fF against OUTB-SAE 0.003, and X-CAN
+0.20 fF against Y-CAN 0.69. The core was redrawn mirror-symmetric about the column's centre
+line: mirrored rows with the single devices on the axis, twisted track pairs for OUT/OUTB, X/Y
+and IN/INB that swap at the centre line, mirrored Metal3 risers, and the phase lines brought in
+at the column edges. Of eight recorded layouts, the first mirrored one gave 3.75 mV, adjacent
+twisted tracks 8.75 mV (OUT-OUTB coupling rose to 3.7 fF), and the final one 1.25 mV on every
+column at ss_cold, refsel 3, the bench's resolution (offset bench, extracted, no mismatch).
+With mismatch, four samples at ss_cold, refsel 3 gave 42 mV^2 against 181 before.
 
 ## Benches: offset reads in one transient
 The five approximation reads of the offset bench were run back to back in one transient, stopped
@@ -158,3 +175,11 @@ latches at about 0.85 V, between their states, and DOUT drifted through the firs
 as LATRST leaves them after power-down, and every awake bench checks READY and DOUT before the
 first read and stops if either is off. ngspice rejects an expression on a node that is not there,
 and signoff counts a skipped node as an error, so the latch nodes are named as extracted only.
+
+## Benches: offset operating point at ss_cold
+With the boost devices at 1.0 um, one of four offset runs at ss_cold, refsel 3, stopped at its
+first transient. The operating point had failed through gmin and source stepping, with a
+singular matrix at bitline 2, which hangs only on devices that are off at the first iteration.
+More iterations a step or more gmin or source steps made it fail in more reads. A 1 TOhm shunt on
+every node (ngspice's rshunt, in the offset bench only) let every read converge, and it adds a
+few nanoamperes over the whole circuit.
