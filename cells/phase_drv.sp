@@ -67,10 +67,11 @@ XIS3N ISOB ISO VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XIS3P ISOB ISO VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
 * SAE
-* 0.5 um keeps about 200 ps after ISO and REFR open at fs_cold, with 0.2 ns less CLK to SAE
-* than 1 um gave. The output stage is twice the others, since the drawn array puts about
-* 90 fF of wire on SAE, and its off edge must clear BIAS and PREIB turning on at the next read.
-XSA1N SA1 SAE_EN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+* 0.4 um keeps 190 ps from ISO and REFR opening to SAE at fs_cold (phase_gap bench, against
+* 217 ps at 0.5 um) and brings SAE about 40 ps sooner at ss_cold. The output stage is twice
+* the others, since the drawn array puts about 90 fF of wire on SAE, and its off edge must
+* clear BIAS and PREIB turning on at the next read.
+XSA1N SA1 SAE_EN VSS VSS sg13_lv_nmos w=0.5u l=0.4u ng=1
 XSA1P SA1 SAE_EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XSA2N SAE SA1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XSA2P SAE SA1 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8

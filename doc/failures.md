@@ -136,6 +136,39 @@ devices grew from 0.5 to 1.5 um. On the symmetric layout this gave 1.29 ns, a 9.
 wrong bit at ss_cold, refsel 3 (read bench, extracted), with 1.0 um giving 1.57 ns. Active power
 rose from 1.084 to 1.090 mW at tt and the phase gap stayed at 110 ps at fs_cold.
 
+## Macro: DOUT late with 37 MHz ripple at ss_cold
+With the faster latch core, the CI run of 59bca98 (made without the shared folder beside it) still
+read 12 of 80 bits wrong at ss_cold, refsel 3, with 100 mVpp of ripple at 37 MHz, and 41 with the
+bitlines 15 mV from VREF. The latch decided every read right. A trace of columns 0 and 1 (the same
+bench with the output latch's nodes and the SAE path saved, extracted array) showed DOUT crossing
+half of VDD up to 4.01 ns after the CLK edge that starts SAE, against the 3.75 ns left in the
+cycle, in the two reads where the ripple had VDD at about 1.03 V. From that CLK edge the path took
+0.92 ns to SAE_EN, 0.58 ns through the SAE driver, 0.78 ns until the falling output reached
+0.35 V and 1.73 ns more through the output latch: 0.63 ns to raise ON through its 0.5/0.5 um PMOS
+and about 0.3 ns for each NAND stage after it. The output latch's nodes carry 5 to 12 fF of drawn
+wire each (ON 8.3 fF, QB 12.5 fF), so its small devices set its delay. The DC switching point of
+its sensing inverter is 0.50 VDD at ss_cold, not the 0.35 VDD that its comment gave.
+
+A scratch bench of the output latch alone, with those loads and the traced output ramps, gave
+1.62 ns from the output at 0.35 V to DOUT. The first attempt made the sensing inverters 1.0 um
+NMOS and 0.6/0.3 um PMOS (switching point 0.49 VDD at ss_cold, 0.38 VDD at ff_hot) and doubled
+the set, clear and NAND devices (1.24 ns in the scratch bench), and cut SAE's first driver stage
+from 0.5 to 0.4 um. The drawing script refused a 0.13, 0.2 or 0.25 um PMOS in the sensing
+inverter for Metal1 spacing beside X. On the extracted array at ss_cold, refsel 3, the cycle came
+to 9.40 ns against 9.80 ns (read bench), the 37 MHz bench read no bit wrong (cycle 9.90 ns) and
+the synchronous-ripple bench none at 15 mV either, but active power at tt rose from 1.090 to
+1.116 mW, over its 1.1 mW limit. The second attempt put ON and OBN next to SETB and CLRB in the
+stacks, widened only the devices on a read's path by a quarter and cut the rest to 0.3 um: the
+37 MHz bench read no bit wrong at ss_cold with DOUT barely past half of VDD at the sample, and
+active power was 1.105 mW. The cause of the power is the sensing inverters: during both cancel
+phases OUT and OUTB sit at about half of VDD (0.55 to 0.61 V at tt, read bench), right at the
+inverters' switching point, so both inverters of every column conduct for some 2.5 ns a read,
+and a stronger PMOS conducts more. The output latch went back to its former sizes; the 0.4 um
+SAE stage stays (phase_gap bench at fs_cold: 190 ps from ISO opening to SAE, smallest gap
+109 ps). The next step is a PMOS header on each sensing inverter that CAN turns off during the
+cancel phases, which removes that current and frees the inverters to be sized for speed; it adds
+two devices to the mirrored core row of every column.
+
 ## Macro: systematic offset at ss_cold on the extracted array
 The offset bench on the extracted array gave os_ms of 30 to 60 mV^2 at tt, ff_hot and fs_cold,
 62 to 112 mV^2 at sf_hot, and 350 to 700 mV^2 at ss_cold (CI run of 66d952a, ten samples a tap,
