@@ -37,11 +37,11 @@ Cblb BLB 0 200f
 * columns, with column a's amplifier ground on its own source to see the input current
 XSWA BLA BLSA RFSA VREF VBIAS BIAS REFR REFRB REFB REFBB ISO ISOB VDD 0 bl_switch
 XSAA BLSA RFSA PREIB PREOB CAN CANB SAE OUTA OUTBA VDD VSSA sa_column
-XOLA OUTA OUTBA SAE LATRST DOUTA VDD 0 out_latch
+XOLA OUTA OUTBA SAE LATRST CAN DOUTA VDD 0 out_latch
 Vssa VSSA 0 0
 XSWB BLB BLSB RFSB VREF VBIAS BIAS REFR REFRB REFB REFBB ISO ISOB VDD 0 bl_switch
 XSAB BLSB RFSB PREIB PREOB CAN CANB SAE OUTB OUTBB VDD 0 sa_column
-XOLB OUTB OUTBB SAE LATRST DOUTB VDD 0 out_latch
+XOLB OUTB OUTBB SAE LATRST CAN DOUTB VDD 0 out_latch
 
 * DOUT loads: sg13g2_buf_1 input stage, 10 fF and 5 fF of wire
 XMLAN la DOUTA 0 0 sg13_lv_nmos w=0.55u l=0.13u ng=1

@@ -35,10 +35,15 @@ XBI2N BIAS BI1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XBI2P BIAS BI1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
 * CAN and CANB, true at the second stage and complement at the third
-XCA1N CA1 CAN_EN VSS VSS sg13_lv_nmos w=0.5u l=0.8u ng=1
+* CAN also drives the output latches' sensing-inverter headers, some 3 fF of gate a column,
+* so its output stage is half as wide again as the others, which keeps CAN's off edge ahead
+* of REFR and PREOB turning on at fs_cold (phase_gap bench: 108 ps, against 98 ps at the
+* others' width). The first stage's 0.7 um keeps PRE's off edge ahead of CAN's on edge
+* (169 ps at fs_cold) with the larger stage behind it.
+XCA1N CA1 CAN_EN VSS VSS sg13_lv_nmos w=0.5u l=0.7u ng=1
 XCA1P CA1 CAN_EN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
-XCA2N CAN CA1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XCA2P CAN CA1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XCA2N CAN CA1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XCA2P CAN CA1 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
 XCA3N CANB CAN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XCA3P CANB CAN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 

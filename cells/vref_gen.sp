@@ -10,25 +10,27 @@ XIEN_N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * 72 um keeps its drop near 10 mV at 300 uA and its ff_hot off-current near 0.45 uA
 XHEAD TOP ENB VDD VDD sg13_lv_pmos w=72u l=0.13u ng=12
 
-* VREF ladder, 12 units of 0.4 kOhm (250 uA at 1.2 V)
-* The unit sets the 1.17 kOhm source resistance at the 5/12 tap, which with the 16.6 pF of
+* VREF ladder, 12 units of 0.41 kOhm (243 uA at 1.2 V)
+* The unit sets the 1.2 kOhm source resistance at the 5/12 tap, which with the 16.6 pF of
 * decoupling filters supply ripple and settles what the boost leaves. Each read takes about
 * 50 fC from VREF on the drawn array, and at 2.3 kOhm with 8.3 pF the droop of back-to-back
-* reads and the step of each read came to 19 mV. The top unit is short by the header drop.
+* reads and the step of each read came to 19 mV. At 0.4 kOhm kickback was 9.1 mV at ff_hot,
+* refsel 3, and 3% more gave 9.3 mV and 9 uW less active power at tt (read and power
+* benches). The top unit is short by the header drop.
 * Each unit is 10 um wide, since at 2 um the units' mismatch gave the 5/12 tap a sigma of
 * 0.75 mV (ratio error up to 2.3 mV in 10 samples at tt).
-XR12 TOP T11 VSS rppd w=10u l=13.82u
-XR11 T11 T10 VSS rppd w=10u l=15.27u
-XR10 T10 T9 VSS rppd w=10u l=15.27u
-XR9 T9 T8 VSS rppd w=10u l=15.27u
-XR8 T8 T7 VSS rppd w=10u l=15.27u
-XR7 T7 T6 VSS rppd w=10u l=15.27u
-XR6 T6 T5 VSS rppd w=10u l=15.27u
-XR5 T5 T4 VSS rppd w=10u l=15.27u
-XR4 T4 T3 VSS rppd w=10u l=15.27u
-XR3 T3 T2 VSS rppd w=10u l=15.27u
-XR2 T2 T1 VSS rppd w=10u l=15.27u
-XR1 T1 VSS VSS rppd w=10u l=15.27u
+XR12 TOP T11 VSS rppd w=10u l=14.28u
+XR11 T11 T10 VSS rppd w=10u l=15.73u
+XR10 T10 T9 VSS rppd w=10u l=15.73u
+XR9 T9 T8 VSS rppd w=10u l=15.73u
+XR8 T8 T7 VSS rppd w=10u l=15.73u
+XR7 T7 T6 VSS rppd w=10u l=15.73u
+XR6 T6 T5 VSS rppd w=10u l=15.73u
+XR5 T5 T4 VSS rppd w=10u l=15.73u
+XR4 T4 T3 VSS rppd w=10u l=15.73u
+XR3 T3 T2 VSS rppd w=10u l=15.73u
+XR2 T2 T1 VSS rppd w=10u l=15.73u
+XR1 T1 VSS VSS rppd w=10u l=15.73u
 
 * VBIAS string, 12 units of 2 kOhm (50 uA), tapped at 1, 2 and 4 units
 * VBIAS has its own string because it takes about 0.5 pC from its tap in every cancel 1 and

@@ -141,9 +141,10 @@ proc cap_cell {w l} {
 # face one channel and its diffusion contacts the other. Row entries are instance w l left
 # right gate. Rows named D are dummies, tied whole to one supply, which LVS drops. The
 # input pair and the latch NMOS pair are split in halves and placed ABBA, and the PMOS source
-# switch is split across the two ends of its row. The input boost devices (XMKB, XMKR) flank
-# the input pair, so that the outer halves see an SAE gate beside them as the inner ones see
-# the foot's.
+# switch is split between the two ends of its row, inside the sensing inverters' headers
+# (XMH1, XMH2), which took the places of that row's end dummies. The input boost devices
+# (XMKB, XMKR) flank the input pair, so that the outer halves see an SAE gate beside them as
+# the inner ones see the foot's.
 #
 # Each column is a mirror image about its centre line, and each net of one side of the
 # amplifier (OUT, X, IN, ON) sees the same wire as its partner. Where an ABBA pair puts both
@@ -162,49 +163,49 @@ set floor_plan {
     row latch_n n down {
         DN6   0.5  0.13 VSS VSS VSS
         XMON  0.74 0.13 DOUT VSS QB
-        XMQ2  0.5  0.13 VSS NQ1 QB
-        XMQ1  0.5  0.13 NQ1 Q SETB
-        XMA1  0.8  0.13 SETB NA1 SAE
-        XMA2  0.8  0.13 NA1 VSS ON
-        XMB2  0.8  0.13 VSS NB1 OBN
-        XMB1  0.8  0.13 NB1 CLRB SAE
-        XMR1  0.8  0.13 QB NR1 CLRB
-        XMR2  0.8  0.13 NR1 NR2 Q
-        XMR3  0.8  0.13 NR2 VSS RSTB
+        XMQ2  0.3  0.13 VSS NQ1 QB
+        XMQ1  0.3  0.13 NQ1 Q SETB
+        XMA1  1.6  0.13 SETB NA1 ON
+        XMA2  1.6  0.13 NA1 VSS SAE
+        XMB2  1.6  0.13 VSS NB1 SAE
+        XMB1  1.6  0.13 NB1 CLRB OBN
+        XMR1  1.6  0.13 QB NR1 CLRB
+        XMR2  1.6  0.13 NR1 NR2 Q
+        XMR3  1.6  0.13 NR2 VSS RSTB
         XMRN  0.3  0.13 VSS RSTB LATRST
     }
     channel out_nodes {VSS below both above VDD}
     row latch_p p up {
         DP3   0.4  0.13 VDD VDD VDD
         XMOP  1.12 0.13 DOUT VDD QB
-        XMQ4  0.4  0.13 VDD Q QB
-        XMQ3  0.6  0.13 Q VDD SETB
-        XMA4  0.4  0.13 VDD SETB SAE
-        XMA5  0.4  0.13 SETB VDD ON
-        XMB5  0.4  0.13 VDD CLRB OBN
-        XMB4  0.4  0.13 CLRB VDD SAE
-        XMR4  0.4  0.13 VDD QB CLRB
-        XMR5  0.4  0.13 QB VDD Q
-        XMR6  0.4  0.13 VDD QB RSTB
+        XMQ4  0.3  0.13 VDD Q QB
+        XMQ3  1.2  0.13 Q VDD SETB
+        XMA4  0.3  0.13 VDD SETB SAE
+        XMA5  0.3  0.13 SETB VDD ON
+        XMB5  0.3  0.13 VDD CLRB OBN
+        XMB4  0.3  0.13 CLRB VDD SAE
+        XMR4  0.8  0.13 VDD QB CLRB
+        XMR5  0.3  0.13 QB VDD Q
+        XMR6  0.3  0.13 VDD QB RSTB
         XMRP  0.5  0.13 RSTB VDD LATRST
     }
     channel core_gates_p {below SAE gap VDD PREOB gap CAN gap CANB gap {OUT OUTB}}
     row core_p p down {
-        DP1   0.6  0.2  VDD VDD VDD
+        XMH1  0.8  0.13 VDD SP1 CAN
         XMPSA 1.0  0.13 VDD PS CAN
         XMPO  0.5  0.13 OUT VDD PREOB
-        XMS1P 0.5  0.5  ON VDD OUT
+        XMS1P 0.8  0.3  ON SP1 OUT
         XMP2  0.6  0.2  PS OUTB OUT
         XMEP  0.6  0.25 OUTB OUT CANB
         XMP1  0.6  0.2  OUT PS OUTB
-        XMS2P 0.5  0.5  VDD OBN OUTB
+        XMS2P 0.8  0.3  SP2 OBN OUTB
         XMPOB 0.5  0.13 VDD OUTB PREOB
         XMPSB 1.0  0.13 PS VDD CAN
-        DP2   0.6  0.2  VDD VDD VDD
+        XMH2  0.8  0.13 SP2 VDD CAN
     }
-    channel core_nodes {VDD {ON OBN} PS {twist X gap Y} gap {twist OUT gap OUTB} VSS}
+    channel core_nodes {VDD {SP1 SP2} {ON OBN} PS {twist X gap Y} gap {twist OUT gap OUTB} VSS}
     row core_n n up {
-        XMS1N 0.5  0.13 VSS ON OUT
+        XMS1N 1.0  0.13 VSS ON OUT
         DN1   0.5  0.2  VSS VSS VSS
         XMN1A 0.5  0.2  X OUT OUTB
         XMN2A 0.5  0.2  OUTB Y OUT
@@ -212,7 +213,7 @@ set floor_plan {
         XMN2B 0.5  0.2  Y OUTB OUT
         XMN1B 0.5  0.2  OUT X OUTB
         DN2   0.5  0.2  VSS VSS VSS
-        XMS2N 0.5  0.13 OBN VSS OUTB
+        XMS2N 1.0  0.13 OBN VSS OUTB
     }
     channel core_gates_n {{twist OUT gap OUTB} gap CAN VSS PREIB SAE gap gap {twist IN gap INB}}
     row input_n n down {
@@ -256,7 +257,7 @@ set floor_plan {
 }
 
 # Nets of the two sides, mirrored about the centre line, and nets that are their own image
-set mirror_pairs {OUT OUTB X Y ON OBN IN INB}
+set mirror_pairs {OUT OUTB X Y ON OBN IN INB SP1 SP2}
 set self_mirrored {SAE CAN CANB PREOB PREIB COM PS}
 
 # Lines along the row: each is a whole track of its channel, abutting from column to column

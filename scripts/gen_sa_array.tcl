@@ -24,7 +24,7 @@ for {set i 0} {$i < $columns} {incr i} {
     puts $out "* column $i"
     puts $out "XSW$i BL$i BLS$i RFS$i VREF VBIAS BIAS REFR REFRB REFB REFBB ISO ISOB VDD VSS bl_switch"
     puts $out "XSA$i BLS$i RFS$i PREIB PREOB CAN CANB SAE OUT$i OUTB$i VDD VSS sa_column"
-    puts $out "XOL$i OUT$i OUTB$i SAE LATRST DOUT$i VDD VSS out_latch"
+    puts $out "XOL$i OUT$i OUTB$i SAE LATRST CAN DOUT$i VDD VSS out_latch"
 }
 puts $out ".ends"
 close $out

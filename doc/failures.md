@@ -160,14 +160,28 @@ the synchronous-ripple bench none at 15 mV either, but active power at tt rose f
 1.116 mW, over its 1.1 mW limit. The second attempt put ON and OBN next to SETB and CLRB in the
 stacks, widened only the devices on a read's path by a quarter and cut the rest to 0.3 um: the
 37 MHz bench read no bit wrong at ss_cold with DOUT barely past half of VDD at the sample, and
-active power was 1.105 mW. The cause of the power is the sensing inverters: during both cancel
-phases OUT and OUTB sit at about half of VDD (0.55 to 0.61 V at tt, read bench), right at the
-inverters' switching point, so both inverters of every column conduct for some 2.5 ns a read,
-and a stronger PMOS conducts more. The output latch went back to its former sizes; the 0.4 um
-SAE stage stays (phase_gap bench at fs_cold: 190 ps from ISO opening to SAE, smallest gap
-109 ps). The next step is a PMOS header on each sensing inverter that CAN turns off during the
-cancel phases, which removes that current and frees the inverters to be sized for speed; it adds
-two devices to the mirrored core row of every column.
+active power was 1.105 mW.
+
+The cause of the power was in the sensing inverters: during both cancel phases OUT and OUTB sit
+at about half of VDD (0.55 to 0.61 V at tt, read bench), right at the inverters' switching point,
+so both inverters of every column conducted for some 2.5 ns a read, and a stronger PMOS conducted
+more. The third attempt gave each inverter's PMOS a header that CAN turns off (0.8/0.13 um, with
+the inverters at 1.0 um NMOS and 0.8/0.3 um PMOS), kept the read-path devices doubled and the
+others at 0.3 um. Holding the headers on in a copy of the extracted power run gave 1.124 mW against
+1.102 mW with them, so they save 22 uW. The headers' gates slowed CAN, and the gap from CAN's off
+edge to REFR's on edge fell to 98.5 ps at fs_cold (phase_gap bench, limit 100 ps); CAN's output
+stage went from 4 to 6 um and its first stage from 0.8 to 0.7 um, which gave 108 ps. Sharing
+the header's diffusion with its PMOS broke Metal1 and Via1 spacing beside PS, so the headers took
+the places of the core PMOS row's end dummies, with their own track. Three more cuts were measured
+with one bench at one corner each: 1.5 times instead of twice on the read path (1.096 mW, DOUT
+0.65 VDD at the sample in the 37 MHz bench), smaller inverters (1.098 mW, 0.72 VDD), and the VREF
+ladder's units 3% longer (9 uW less, kickback 9.26 mV against 9.13 mV at ff_hot, refsel 3, boosted
+settling 71.6 ns against 70.4 ns at ss_cold). The design keeps the third attempt's sizes with the
+longer ladder units: at ss_cold, refsel 3, the cycle is 9.46 ns (read bench), the 37 MHz bench
+reads no bit wrong with DOUT at 0.91 VDD at the sample, and active power at tt is about 1.092 mW.
+The sense time rose to 1.41 ns at ss_cold, refsel 3, since the inverters' gates add to OUT and
+OUTB. With the bitlines 15 mV from VREF and 37 MHz ripple, 33 bits stay wrong at ss_cold: the
+latch itself takes 2.4 to 2.6 ns there in the supply's low phase.
 
 ## Macro: systematic offset at ss_cold on the extracted array
 The offset bench on the extracted array gave os_ms of 30 to 60 mV^2 at tt, ff_hot and fs_cold,
