@@ -201,9 +201,9 @@ Review of the first landing
        REFR_EN straight from its flop. RFS floated first and followed the supply ripple alone,
        which moved IN - INB by about 8 mV towards 0. Both enables now come from the same flop
        through the same kit AND gate.
-     - Row ripple_sync_margin at every corner; the trace runs are recorded in the design
-       failures. The ripple benches now start from the awake idle state, so their first read
-       follows an idle period rather than the wake. The first read after wake is checked by the
+     - Row ripple_sync_margin at ss_cold, refsel 3, the corner with the least headroom; the
+       trace runs are recorded in the design failures. The ripple benches now start from the
+       awake idle state, so their first read follows an idle period rather than the wake. The first read after wake is checked by the
        wake bench (row wake_first_read_correct), without ripple.
      - runs
    * - L5
@@ -212,7 +212,8 @@ Review of the first landing
      - Boost window, wake rows at the floor, a shorter pd bench, offset reads without lead-in
        and with an early stop, trapezoidal integration.
      - README's CPU table from scripts/run_times.tcl.
-     - runs; about 17,000 CPU-s, still over the 12,000 CPU-s budget (README)
+     - runs; 12,078 CPU-s in the CI run of 62ab4a5, 0.7% over the 12,000 CPU-s budget; the
+       README names the next lever
 
 Review of the boost window
 --------------------------

@@ -38,43 +38,47 @@ capacitance extraction.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 7dc0fa0, with a copy
-of the shared folder beside it. It ended SIGNOFF OPEN for signoff/senseamp.toml and SIGNOFF PASS
-for signoff/sa_array.toml. The array is simulated as extracted from its layout (capacitance only)
-in every bench that includes it, and the other blocks as schematics, sa_seq as its Yosys netlist
-of sg13g2 cells at transistor level. The Status column says "array extracted" for those benches,
-"schematic" for the block benches that include no array, and "extracted" for the array's own
-configuration. Each row is the worst over the corners tt, ss_cold, ff_hot, sf_hot and fs_cold and
-the taps it names, and offset rows are the mean of 10 fixed-seed mismatch samples. Limits are the
-specification's, and the rows after the area row are the project's own.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 62ab4a5, with a
+read-only copy of the shared folder beside it. It ended SIGNOFF OPEN for signoff/senseamp.toml
+(every failing item stands in `signoff/pending`) and SIGNOFF PASS for signoff/sa_array.toml. The
+array is simulated as extracted from its layout (capacitance only) in every bench that includes
+it, and the other blocks as schematics, sa_seq as its Yosys netlist of sg13g2 cells at transistor
+level. The Status column says "array extracted" for those benches, "schematic" for the block
+benches that include no array, and "extracted" for the array's own configuration. Each row is the
+worst over the corners tt, ss_cold, ff_hot, sf_hot and fs_cold and the taps it names, and offset
+rows are the mean of 10 fixed-seed mismatch samples. Limits are the specification's, and the rows
+after the area row are the project's own.
 
-On the extracted array the macro reads every written pattern at tt, ff_hot, sf_hot and fs_cold,
-wakes to READY in 85.6 ns and holds kickback under 10 mV. The drawn latch core is too slow,
-though. OUT and OUTB carry 8 to 9 fF of wire, and the latch takes 1.19 to 1.96 ns after SAE,
-over the 1.5 ns limit at five of the ten corner and tap pairs. At ss_cold the two outputs fall
-together long enough for the output latch to see a systematic offset of about 14 mV, and DOUT
-comes after the end of the cycle. The rows that miss stand in `signoff/pending` with their
-figures, and doc/failures.md gives the attempts. On the schematic, before the boost and the
-layout, the same rows were met (sense time 0.36 ns, offset sigma 4.3 mV, CI run of 32b4fad).
+On the extracted array every row of the specification that has a bench is met, apart from the
+stretch goal of 8 mV offset sigma: the macro reads every written pattern at every corner and tap
+of its benches, with and without 100 mVpp of supply ripple, wakes to READY in 85.6 ns, and the
+worst offset sigma is 10.4 mV (108.4 mV^2 at sf_hot, refsel 2). The tightest are active power
+(1.092 mW against 1.1 mW), kickback (9.26 mV against 10 mV), the cycle at ss_cold (9.47 ns
+against 10 ns) and the power-down current at ff_hot and 105 C (4.89 uA against 5 uA). The latch
+core is drawn mirror-symmetric, and the output latches' sensing inverters have headers that CAN
+turns off, so that they draw no current while OUT and OUTB sit at half of VDD in the cancel
+phases (doc/failures.md gives the attempts). One project row misses: with the
+bitlines 15 mV from VREF and 37 MHz ripple, 33 of 80 bits are wrong at ss_cold, where the latch
+takes 2.4 to 2.6 ns in the supply's low phase.
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Whole macro reads a written pattern at typical | at most 0 bits | 0 bits | tt refsel=0 | met, array extracted |
-| Every read of a written pattern on all columns correct at 60 mV bitline-to-VREF | at most 0 bits | 4 bits | ss_cold refsel=3 | missed, array extracted |
-| Latch resolves after SAE at 60 mV | at most 1.5 ns | 1.9635 ns | ss_cold refsel=3 | missed, array extracted |
-| Read sequence, cycle's clock edge to DOUT valid | at most 10 ns | 33 ns | ss_cold refsel=3 | missed, array extracted |
-| Offset sigma squared after cancellation, all columns, no trim: at most (12 mV)^2 | at most 144 mV^2 | 181.25 mV^2 | ss_cold refsel=3, mean of 10 samples | missed, array extracted |
-| Stretch: offset sigma squared at most (8 mV)^2 | at most 64 mV^2 | 181.25 mV^2 | ss_cold refsel=3, mean of 10 samples | missed, array extracted (stretch) |
+| Every read of a written pattern on all columns correct at 60 mV bitline-to-VREF | at most 0 bits | 0 bits | tt refsel=0 | met, array extracted |
+| Latch resolves after SAE at 60 mV | at most 1.5 ns | 1.4182 ns | ss_cold refsel=3 | met, array extracted |
+| Read sequence, cycle's clock edge to DOUT valid | at most 10 ns | 9.4657 ns | ss_cold refsel=3 | met, array extracted |
+| Offset sigma squared after cancellation, all columns, no trim: at most (12 mV)^2 | at most 144 mV^2 | 108.44 mV^2 | sf_hot refsel=2, mean of 10 samples | met, array extracted |
+| Stretch: offset sigma squared at most (8 mV)^2 | at most 64 mV^2 | 108.44 mV^2 | sf_hot refsel=2, mean of 10 samples | missed, array extracted (stretch) |
 | Reads at 60 mV with 100 mVpp VDD ripple synchronous with CLK | at most 0 bits | 0 bits | tt refsel=3 | met, array extracted |
-| Reads at 60 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 40 bits | ss_cold refsel=3 | missed, array extracted |
-| Peak kickback on VREF at the farthest column | at most 10 mV | 8.343 mV | ff_hot refsel=3 | met, array extracted |
-| First read after PD falls complete | at most 400 ns | 96.864 ns | ss_cold refsel=3 | met, array extracted |
+| Reads at 60 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 0 bits | tt refsel=3 | met, array extracted |
+| Peak kickback on VREF at the farthest column | at most 10 mV | 9.2641 mV | ff_hot refsel=3 | met, array extracted |
+| First read after PD falls complete | at most 400 ns | 96.482 ns | ss_cold refsel=3 | met, array extracted |
 | First read after PD falls correct | at most 0 bits | 0 bits | tt refsel=3 | met, array extracted |
-| READY rises only after VREF has settled (within 2 mV) | at most 2 mV | 0.1038 mV | sf_hot refsel=3 | met, array extracted |
-| Power-down current at 105 C | at most 5 uA | 4.8136 uA | ff_hot temp=105 | met, array extracted |
-| VREF parked at ground while PD is high | at most 5 mV | 0.025087 mV | ss_cold temp=105 | met, array extracted |
+| READY rises only after VREF has settled (within 2 mV) | at most 2 mV | 0.1098 mV | sf_hot refsel=3 | met, array extracted |
+| Power-down current at 105 C | at most 5 uA | 4.8857 uA | ff_hot temp=105 | met, array extracted |
+| VREF parked at ground while PD is high | at most 5 mV | 0.025858 mV | ss_cold temp=105 | met, array extracted |
 | DOUT held at 0 while PD is high | at most 0 bits | 0 bits | tt temp=105 | met, array extracted |
-| Active power, all columns reading 10 kOhm cells at the 0.2 V tap | at most 1.1 mW | 1.0844 mW | tt refsel=1 | met, array extracted |
+| Active power, all columns reading 10 kOhm cells at the 0.2 V tap | at most 1.1 mW | 1.0918 mW | tt refsel=1 | met, array extracted |
 | Model wake-up time against the transistors at the same corner | at most 10 % |  |  | not measured |
 | Stretch: read yield over 10,000 columns at 60 mV, from the modelled offset distribution | reported |  |  | not measured (stretch) |
 | Sequencer's self-checking bench around the model | at most 0 checks |  |  | not measured |
@@ -82,20 +86,20 @@ layout, the same rows were met (sense time 0.36 ns, offset sigma 4.3 mV, CI run 
 | Sequencer routed with no violation | at most 0 violations |  |  | not measured |
 | Sequencer setup slack, worst of slow and fast | at least 0 ns |  |  | not measured |
 | Sequencer hold slack, worst of slow and fast | at least 0 ns |  |  | not measured |
-| Sense-amplifier array area, reported only | reported | 9303.7 um2 | the bounding box of sa_array | measured, extracted |
+| Sense-amplifier array area, reported only | reported | 8877.7 um2 | the bounding box of sa_array | measured, extracted |
 | DOUT transitions outside SAE | at most 0 transitions | 0 transitions | tt refsel=0 | met, array extracted |
-| Power-down current with CLK running, less that with CLK stopped | at most 0.5 uA | 0.18716 uA | ff_hot temp=105 | met, array extracted |
+| Power-down current with CLK running, less that with CLK stopped | at most 0.5 uA | 0.17785 uA | ff_hot temp=105 | met, array extracted |
 | READY after PD falls with WAKE = 0 | at most 100 ns | 85.641 ns | ss_cold refsel=3 | met, array extracted |
-| Input-device current 100 ps after SAE, column bench | at least 5 uA | 9.8587 uA | ss_cold refsel=0 | met, schematic |
+| Input-device current 100 ps after SAE, column bench | at least 5 uA | 13.045 uA | ss_cold refsel=3 | met, schematic |
 | Column bench reads a 1 and a 0 at 60 mV | at most 0 bits | 0 bits | tt refsel=0 | met, schematic |
-| BLS against a 0.61 V bitline at the end of C2, refsel 3 | at most 5 mV | 1.9439 mV | ss_cold | met, schematic |
-| Worst tap of the VREF ladder against its ratio of VDD, with mismatch | at most 2 mV | 0.70628 mV | tt sample 9 | met, schematic |
-| Smallest break-before-make gap of the phase lines | at least 100 ps | 112.36 ps | fs_cold | met, array extracted |
-| EN to VREF within 2 mV at the 5/12 tap | at most 150 ns | 21.76 ns | ff_hot | met, schematic |
-| EN and BOOST to VREF within 2 mV, worst of four 37 MHz ripple phases at BOOST fall | at most 80 ns | 70.351 ns | ss_cold | met, schematic |
-| Peak VREF deviation with 100 mVpp at 37 MHz on VDD, 5/12 tap | at most 6 mV | 5.2709 mV | ff_hot | met, schematic |
-| Reads at 15 mV with 100 mVpp VDD ripple synchronous with CLK | at most 0 bits | 16 bits | ss_cold dv_mv=15 refsel=3 | missed, array extracted |
-| Reads at 15 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 60 bits | ss_cold dv_mv=15 refsel=3 | missed, array extracted |
+| BLS against a 0.61 V bitline at the end of C2, refsel 3 | at most 5 mV | 3.8169 mV | ss_cold | met, schematic |
+| Worst tap of the VREF ladder against its ratio of VDD, with mismatch | at most 2 mV | 0.67294 mV | tt sample 9 | met, schematic |
+| Smallest break-before-make gap of the phase lines | at least 100 ps | 108.24 ps | fs_cold | met, array extracted |
+| EN to VREF within 2 mV at the 5/12 tap | at most 150 ns | 21.74 ns | ff_hot | met, schematic |
+| EN and BOOST to VREF within 2 mV, worst of four 37 MHz ripple phases at BOOST fall | at most 80 ns | 71.622 ns | ss_cold | met, schematic |
+| Peak VREF deviation with 100 mVpp at 37 MHz on VDD, 5/12 tap | at most 6 mV | 5.1538 mV | ff_hot | met, schematic |
+| Reads at 15 mV with 100 mVpp VDD ripple synchronous with CLK | at most 0 bits | 0 bits | ss_cold dv_mv=15 refsel=3 | met, array extracted |
+| Reads at 15 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 33 bits | ss_cold dv_mv=15 refsel=3 | missed, array extracted |
 
 The array's own configuration (DRC in the kit's deck, LVS, capacitance extraction and a read of
 the array alone with source phases):
@@ -103,40 +107,47 @@ the array alone with source phases):
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Two back-to-back reads of one pattern at 60 mV, array alone with source phases | at most 0 bits | 0 bits | tt refsel=0 | met, extracted |
-| Latch resolution after SAE on the first read, worst column, array alone | at most 0.5 ns | 0.78081 ns | ss_cold refsel=0 | missed, extracted (stretch) |
-| Sense-amplifier array area, reported only | reported | 9303.7 um2 | the bounding box of sa_array | measured, extracted |
+| Latch resolution after SAE on the first read, worst column, array alone | at most 0.5 ns | 0.76935 ns | ss_cold refsel=0 | missed, extracted (stretch) |
+| Sense-amplifier array area, reported only | reported | 8877.7 um2 | the bounding box of sa_array | measured, extracted |
 
 The model, the sequencer's self-checking bench, reset test and flow, and the datasheet are not
 built yet, so their rows are not measured, and they are listed in `signoff/pending`.
 
-Other figures of the same run: active power 1.08 mW at tt, of which the sequencer takes 0.28 mW (236 uA); power-down current 4.8 uA at ff_hot and 105 C, of which the sequencer leaks 2.1 uA; the CLK-to-SAE delay is 0.73 to 1.31 ns over the corners; each read takes 35 to 55 fC from VREF (q_read_fc, the last of eight reads); VREF's error at READY is at most 0.1 mV against the replica ladder.
+Other figures of the same run: active power 1.092 mW at tt, of which the sequencer takes 0.28 mW
+(236 uA); power-down current 4.89 uA at ff_hot and 105 C, of which the sequencer leaks 2.1 uA;
+the CLK-to-SAE delay is 0.70 to 1.29 ns over the corners (read bench); each read takes 42 to
+56 fC from VREF (q_read_fc, the last of eight reads); VREF's error at READY is at most 0.11 mV
+against the replica ladder; with 37 MHz ripple at ss_cold, refsel 3, DOUT is within 0.08 VDD of
+its final level at every sample.
 
 ## CPU time
 
 The CPU time of that run, from `scripts/run_times.tcl` (each run's wall time on one thread, with
-eight runs sharing eight cores), is below. The whole CI took 2718 s on 8 cores. DRC, LVS,
-extraction and the two planted faults are not in the table and took about 50 s more.
+eight runs sharing eight cores), is below. The whole CI took 1713 s on 8 cores. DRC, LVS,
+extraction and the two planted faults are not in the table and took about 40 s more.
 
 | Bench | Runs | CPU time (s) | Longest run (s) |
 |---|---|---|---|
-| column | 10 | 158 | 19 |
-| offset | 200 | 7948 | 83 |
-| pd | 5 | 1352 | 287 |
-| phase_gap | 5 | 201 | 51 |
-| power | 1 | 264 | 264 |
-| read | 10 | 4090 | 434 |
-| ripple_37mhz | 6 | 2236 | 400 |
-| ripple_sync | 6 | 1535 | 266 |
-| switch | 5 | 16 | 4 |
-| vref_ratio | 10 | 11 | 2 |
-| vref_settle | 5 | 177 | 39 |
-| wake | 5 | 924 | 205 |
-| array_read | 6 | 225 | 40 |
-| total | 274 | 19137 | 434 |
+| column | 10 | 116 | 12 |
+| offset | 200 | 6430 | 72 |
+| pd | 5 | 554 | 113 |
+| phase_gap | 5 | 124 | 26 |
+| power | 1 | 98 | 98 |
+| read | 10 | 1778 | 185 |
+| ripple_37mhz | 6 | 1256 | 224 |
+| ripple_sync | 6 | 618 | 108 |
+| switch | 5 | 10 | 3 |
+| vref_ratio | 10 | 7 | 1 |
+| vref_settle | 5 | 103 | 23 |
+| wake | 5 | 795 | 181 |
+| array_read | 6 | 189 | 33 |
+| total | 274 | 12078 | 224 |
 
-The total of 19,137 CPU-s is over the budget of 12,000 CPU-s, so on a two-core machine CI would
-take about two and three-quarter hours. The levers taken so far, each measured with one bench at
-one corner, are these.
+The total of 12,078 CPU-s is 78 CPU-s (0.7%) over the budget of 12,000 CPU-s; the same benches
+on commit 59bca98 added up to 12,360 CPU-s, so the figure moves by a few percent from run to run.
+At two runs at a time on a two-core machine it is about 100 minutes. Runs sharing the cores take
+longer than alone: one offset run at tt took 17 s alone against 32 s in CI. The levers taken so
+far, each measured with one bench at one corner, are these.
 
 | Lever | Measured | Effect |
 |---|---|---|
@@ -145,13 +156,14 @@ one corner, are these.
 | Wake rows at the floor | wake bench now runs at WAKE = 0 and the two repeated rows went | 5 whole-macro runs fewer |
 | pd bench: one read, 8-period windows | 176 ns simulated against 326 ns, boost included | about -45% |
 | offset: no lead-in, stop at the cycle's end | 10 ns a read against 13.5 ns | about -25% |
+| Whole-macro benches start awake | read bench at tt: 203 s a run against 356 s from the wake | about -43% on the read bench; the ripple, pd and power benches start awake too |
+| offset: five reads in one transient | tried and dropped: VREF's droop from read to read moved the trip points (doc/failures.md) | none |
 
-The read bench now makes eight reads instead of four, and the extracted array and the larger ladder
-made each offset run slower (40 s against 35 s). The offset bench is the next lever, at about 40%
-of the total. Its five approximation reads could run in one transient, which would save four of
-its five operating points (about a sixth of each run). Two benches keep a 50 ps step limit, since
-the trapezoidal method stopped on 'timestep too small' with a looser one (pd at fs_cold, power at
-tt).
+The offset bench is over half of the total. Of one offset run alone at tt (17 s), parsing takes
+1.4 s and each of the five approximation reads about 3.1 s, of which 0.4 s is its own operating
+point; starting the five reads from one operating point is the next lever, worth about a tenth
+of that bench. Two benches keep a 50 ps step limit, since the trapezoidal method stopped on
+'timestep too small' with a looser one (pd at fs_cold, power at tt).
 
 `make r10` (twenty back-to-back reads at ss_cold, refsel 3, no bench driver) was last run on the
 schematic of 32b4fad, before the array was drawn. BLS - VREF 20 ps before each isolation opening lay

@@ -22,12 +22,12 @@ C_SA (10% either way). The ladders of vref_gen are where the resistor corner mat
 
 ## Run
 
-Every figure below comes from one run on 2026-12-24, on commit 66d952a's circuits, with the array
+Every figure below comes from one run on 2026-12-25, on commit 62ab4a5's circuits, with the array
 extracted from its layout where a bench includes it (phase_gap) and the blocks' schematics
 elsewhere:
 
 ```
-signoff sim -j 1 --out build/signoff/crossings corners/crossings.toml column switch phase_gap \
+signoff sim -j 8 --out build/signoff/crossings corners/crossings.toml column switch phase_gap \
     vref_settle vref_ratio --corner ss_cold_high,ff_hot_low,tt_rwcs_cbcs,tt_rbcs_cwcs
 ```
 
@@ -43,15 +43,15 @@ the systematic part only, at the bisection's resolution of 0.78 mV.
 
 | Figure | REFSEL | Limit | ss_cold_high | ff_hot_low | tt_rwcs_cbcs | tt_rbcs_cwcs | Status |
 |---|---|---|---|---|---|---|---|
-| Input-device current 100 ps after SAE (uA) | 0 | at least 5 | 20.15 | 16.28 | 15.80 | 16.42 | met |
-| | 3 | at least 5 | 19.94 | 15.86 | 17.42 | 17.56 | met |
+| Input-device current 100 ps after SAE (uA) | 0 | at least 5 | 25.91 | 19.33 | 19.79 | 20.55 | met |
+| | 3 | at least 5 | 24.09 | 18.59 | 20.99 | 20.93 | met |
 | Read errors (bits) | 0 and 3 | at most 0 | 0 | 0 | 0 | 0 | met |
-| Sense time of the 1-read (ns) | 0 | at most 1.5 | 0.174 | 0.304 | 0.244 | 0.214 | met |
-| | 3 | at most 1.5 | 0.139 | 0.234 | 0.194 | 0.174 | met |
-| Sense time of the 0-read (ns) | 0 | at most 1.5 | 0.264 | 0.394 | 0.349 | 0.299 | met |
-| | 3 | at most 1.5 | 0.189 | 0.309 | 0.259 | 0.224 | met |
-| Systematic offset (mV) | 0 | | -1.95 | -1.17 | -1.17 | -1.17 | reported |
-| | 3 | | -1.17 | -1.17 | -0.39 | -1.17 | reported |
+| Sense time of the 1-read (ns) | 0 | at most 1.5 | 0.174 | 0.285 | 0.229 | 0.214 | met |
+| | 3 | at most 1.5 | 0.154 | 0.255 | 0.209 | 0.189 | met |
+| Sense time of the 0-read (ns) | 0 | at most 1.5 | 0.204 | 0.325 | 0.269 | 0.249 | met |
+| | 3 | at most 1.5 | 0.184 | 0.295 | 0.244 | 0.224 | met |
+| Systematic offset (mV) | 0 | | -1.95 | -1.95 | -1.95 | -1.95 | reported |
+| | 3 | | -1.17 | -1.17 | -1.17 | -1.17 | reported |
 
 The first two rows are the sign-off rows column_sae_current and column_reads. The sense-time limit
 is the specification's for a 60 mV read, here on the schematic of one column.
@@ -63,7 +63,7 @@ bitline at the end of C2 (schematic).
 
 | Figure | Limit | ss_cold_high | ff_hot_low | tt_rwcs_cbcs | tt_rbcs_cwcs | Status |
 |---|---|---|---|---|---|---|
-| BLS error at the end of C2 (mV) | at most 5 | 0.129 | 0.112 | 0.135 | 0.137 | met |
+| BLS error at the end of C2 (mV) | at most 5 | 0.156 | 0.143 | 0.166 | 0.169 | met |
 
 ## Phase-line gaps
 
@@ -72,9 +72,9 @@ extracted array, and takes the smallest time between one switch opening and the 
 
 | Figure | Limit | ss_cold_high | ff_hot_low | tt_rwcs_cbcs | tt_rbcs_cwcs | Status |
 |---|---|---|---|---|---|---|
-| Smallest break-before-make gap (ps) | at least 100 | 109.6 | 195.0 | 147.4 | 147.8 | met |
+| Smallest break-before-make gap (ps) | at least 100 | 106.9 | 179.4 | 133.5 | 134.2 | met |
 
-The smallest margin is at ss_cold_high, near the 112 ps that fs_cold gives among the sign-off
+The smallest margin is at ss_cold_high, near the 108 ps that fs_cold gives among the sign-off
 corners.
 
 ## VREF ladder
@@ -86,10 +86,10 @@ on the schematic of vref_gen.
 
 | Figure | Limit | ss_cold_high | ff_hot_low | tt_rwcs_cbcs | tt_rbcs_cwcs | Status |
 |---|---|---|---|---|---|---|
-| Settling, quiet (ns) | at most 150 | 21.28 | 21.78 | 21.70 | 21.68 | met |
-| Settling, worst ripple phase (ns) | at most 80 | 68.19 | 57.00 | 62.14 | 63.08 | met |
-| Peak VREF ripple (mV) | at most 6 | 3.89 | 5.22 | 4.60 | 4.48 | met |
-| Worst tap's ratio error, worst of 10 samples (mV) | at most 2 | 1.29 | 0.48 | 1.02 | 0.53 | met |
+| Settling, quiet (ns) | at most 150 | 21.28 | 21.78 | 21.68 | 21.68 | met |
+| Settling, worst ripple phase (ns) | at most 80 | 69.59 | 58.11 | 63.30 | 64.24 | met |
+| Peak VREF ripple (mV) | at most 6 | 3.80 | 5.11 | 4.50 | 4.38 | met |
+| Worst tap's ratio error, worst of 10 samples (mV) | at most 2 | 1.24 | 0.44 | 0.98 | 0.54 | met |
 | Power-down current of vref_gen (nA) | | 2.3 | 960 | 15.8 | 15.8 | reported |
 
 The resistor corners move the ladders' absolute resistance but not their ratios, so the two

@@ -177,10 +177,10 @@ with one bench at one corner each: 1.5 times instead of twice on the read path (
 0.65 VDD at the sample in the 37 MHz bench), smaller inverters (1.098 mW, 0.72 VDD), and the VREF
 ladder's units 3% longer (9 uW less, kickback 9.26 mV against 9.13 mV at ff_hot, refsel 3, boosted
 settling 71.6 ns against 70.4 ns at ss_cold). The design keeps the third attempt's sizes with the
-longer ladder units: at ss_cold, refsel 3, the cycle is 9.46 ns (read bench), the 37 MHz bench
-reads no bit wrong with DOUT at 0.91 VDD at the sample, and active power at tt is about 1.092 mW.
-The sense time rose to 1.41 ns at ss_cold, refsel 3, since the inverters' gates add to OUT and
-OUTB. With the bitlines 15 mV from VREF and 37 MHz ripple, 33 bits stay wrong at ss_cold: the
+longer ladder units. In the CI run of 62ab4a5 the cycle at ss_cold, refsel 3, is 9.47 ns (read
+bench), the 37 MHz bench reads no bit wrong there with DOUT within 0.08 VDD of its final level at
+every sample, active power at tt is 1.092 mW and kickback 9.26 mV at ff_hot, refsel 3. The sense
+time rose to 1.42 ns at ss_cold, refsel 3, since the inverters' gates add to OUT and OUTB. With the bitlines 15 mV from VREF and 37 MHz ripple, 33 bits stay wrong at ss_cold: the
 latch itself takes 2.4 to 2.6 ns there in the supply's low phase.
 
 ## Macro: systematic offset at ss_cold on the extracted array
