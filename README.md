@@ -40,7 +40,9 @@ capacitance extraction.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 62ab4a5, with a
 read-only copy of the shared folder beside it. It ended SIGNOFF OPEN for signoff/senseamp.toml
-(every failing item stands in `signoff/pending`) and SIGNOFF PASS for signoff/sa_array.toml. The
+(every failing item stands in `signoff/pending`) and SIGNOFF PASS for signoff/sa_array.toml. A
+second run, of commit 1c14744 with nothing beside the clone, ended the same way with every figure
+identical. The
 array is simulated as extracted from its layout (capacitance only) in every bench that includes
 it, and the other blocks as schematics, sa_seq as its Yosys netlist of sg13g2 cells at transistor
 level. The Status column says "array extracted" for those benches, "schematic" for the block
@@ -143,9 +145,11 @@ extraction and the two planted faults are not in the table and took about 40 s m
 | array_read | 6 | 189 | 33 |
 | total | 274 | 12078 | 224 |
 
-The total of 12,078 CPU-s is 78 CPU-s (0.7%) over the budget of 12,000 CPU-s; the same benches
-on commit 59bca98 added up to 12,360 CPU-s, so the figure moves by a few percent from run to run.
-At two runs at a time on a two-core machine it is about 100 minutes. Runs sharing the cores take
+The total of 12,078 CPU-s is 78 CPU-s (0.7%) over the budget of 12,000 CPU-s. The same benches
+added up to 12,360 CPU-s on commit 59bca98, and to 11,446 CPU-s in a second clean-clone run of
+commit 1c14744 (the same circuits, no shared folder beside it, every figure identical), so the
+total moves by several percent from run to run. At two runs at a time on a two-core machine
+12,078 CPU-s is about 100 minutes. Runs sharing the cores take
 longer than alone: one offset run at tt took 17 s alone against 32 s in CI. The levers taken so
 far, each measured with one bench at one corner, are these.
 
