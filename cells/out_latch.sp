@@ -6,10 +6,11 @@
 * Both outputs first fall together after SAE, and the one that wins comes back up from about
 * 0.56 VDD at worst (ss_cold, 37 MHz ripple, extracted array). The switching point is 0.49 VDD
 * at ss_cold and 0.39 VDD at ff_hot (DC sweep), a little below that of the former 0.5/0.5 um
-* PMOS. ON and OBN carry about 8 fF of drawn wire. During both cancel phases OUT and OUTB sit near half of VDD, at the switching point,
-* and both inverters of every column conduct; with these sizes that took 22 uW at tt (power
-* bench, headers held on). A header on each PMOS, off while CAN is high, stops that current;
-* at its PMOS's width and 0.13 um it slows ON's rise little.
+* PMOS. ON and OBN carry about 8 fF of drawn wire. During both cancel phases OUT and OUTB sit
+* near half of VDD, at the switching point, and both inverters of every column conduct; with
+* these sizes that took 22 uW at tt (power bench, headers held on). A header on each PMOS, off
+* while CAN is high, stops that current; at its PMOS's width and 0.13 um it slows ON's rise
+* little.
 XMS1N ON OUT VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 XMS1P ON OUT SP1 VDD sg13_lv_pmos w=0.8u l=0.3u ng=1
 XMH1 SP1 CAN VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1

@@ -203,8 +203,9 @@ Review of the first landing
        through the same kit AND gate.
      - Row ripple_sync_margin at ss_cold, refsel 3, the corner with the least headroom; the
        trace runs are recorded in the design failures. The ripple benches now start from the
-       awake idle state, so their first read follows an idle period rather than the wake. The first read after wake is checked by the
-       wake bench (row wake_first_read_correct), without ripple.
+       awake idle state, so their first read follows an idle period rather than the wake. The
+       first read after wake is checked by the wake bench (row wake_first_read_correct),
+       without ripple.
      - runs
    * - L5
      - CI spent 23,000 to 29,000 CPU-s, over three hours on two cores.
