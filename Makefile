@@ -1,20 +1,34 @@
 # sulcus-senseamp build and sign-off
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 CONFIG := signoff/senseamp.toml
 export TMPDIR := /tmp
 
-.PHONY: all read test tests rules signoff r10 clean
+.PHONY: all read test tests rules signoff plots r10 clean
 
-all: build/sa_seq.sp build/sa_seq_awake.ic cells/sa_array.sp
+all: build/sa_seq.sp build/sa_seq_routed.sp build/sa_seq_awake.ic cells/sa_array.sp
 
 build/sa_seq.sp build/sa_seq.v: rtl/sa_seq.sv rtl/synth.tcl
 	mkdir -p build
 	yosys -q -c rtl/synth.tcl
 
+# sa_seq through the stock flow; the benches simulate the routed netlist with its wire loads
+SEQ_FLOW := build/seq_flow/results/ihp-sg13g2/sa_seq/base
+
+$(SEQ_FLOW)/6_final.spef: rtl/sa_seq.sv rtl/sa_seq.sdc rtl/sa_seq_flow.mk scripts/seq_flow.sh \
+		scripts/seq_flow_figures.tcl
+	mkdir -p build
+	scripts/seq_flow.sh build/seq_flow > build/seq_flow.txt
+
+$(SEQ_FLOW)/6_final.v: $(SEQ_FLOW)/6_final.spef
+
+build/sa_seq_routed.sp: $(SEQ_FLOW)/6_final.v $(SEQ_FLOW)/6_final.spef scripts/routed_spice.tcl
+	tclsh scripts/routed_spice.tcl $(SEQ_FLOW)/6_final.v $(SEQ_FLOW)/6_final.spef $@
+
 # the sequencer's idle state after a wake, for the benches that start awake
-build/sa_seq_awake.ic: build/sa_seq.sp scripts/gen_awake_ic.tcl
-	tclsh scripts/gen_awake_ic.tcl build/sa_seq.sp $@
+build/sa_seq_awake.ic: build/sa_seq_routed.sp scripts/gen_awake_ic.tcl
+	tclsh scripts/gen_awake_ic.tcl build/sa_seq_routed.sp $@
 
 cells/sa_array.sp: scripts/gen_sa_array.tcl
 	tclsh scripts/gen_sa_array.tcl $@
@@ -23,8 +37,9 @@ cells/sa_array.sp: scripts/gen_sa_array.tcl
 read: all
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
-# script and logic tests, the own layout rules, then the whole sign-off as CI runs it
-test: tests rules signoff
+# script and logic tests, the own layout rules, the whole sign-off as CI runs it, and the
+# datasheet's plots from that run
+test: tests rules signoff plots
 
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELL_MODELS := $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
@@ -42,6 +57,11 @@ signoff: all layout
 	$(SIGNOFF) run signoff/sa_array.toml | tee build/sa_array_signoff.log
 	@tail -n 1 build/signoff.log | grep -q -e '^SIGNOFF PASS' -e '^SIGNOFF OPEN'
 	@tail -n 1 build/sa_array_signoff.log | grep -q -e '^SIGNOFF PASS' -e '^SIGNOFF OPEN'
+
+# datasheet plots from the last sign-off run, into build/plots (doc/ holds those of a named run)
+plots:
+	tclsh scripts/plot_data.tcl build/signoff/senseamp/spec build/plots
+	gnuplot -e "data='build/plots'; out='build/plots'" doc/plots.gp
 
 # the project's own LU.b and wide-metal spacing checks on the flattened array
 rules: build/layout/sa_array_flat.mag

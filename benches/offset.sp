@@ -2,7 +2,7 @@
 .param refsel=0
 .param ratio={refsel==3 ? 5/12 : (refsel+1)/12}
 .param vref_nom={vdd*ratio}
-.param t0=0
+.param t0=-1n
 
 * A 1 TOhm shunt on every node. At the first iteration the bitlines hang on devices still off, and
 * the operating point failed now and then at ss_cold without it.
@@ -25,8 +25,8 @@ VVSEL2 vsel2 0 {vdd*(refsel==2)}
 VVSEL3 vsel3 0 {vdd*(refsel==3)}
 XREF en boost park vsel0 vsel1 vsel2 vsel3 vsel0 vsel1 vsel2 vsel3 vref vbias vdd 0 vref_gen
 
-* One read from t0. The operating point is the idle state, which equals PRE, so the read
-* needs no lead-in.
+* One read from t0. The operating point is the idle state, which equals PRE, and nothing moves
+* before LATRST falls 1 ns into the read, so the transient starts there (t0 = -1 ns).
 .param e=50p
 .include source_phases.inc
 
@@ -70,11 +70,18 @@ CLD7 dout7 0 10f
 
 VT0 t0n 0 {t0}
 
+* Time in ns for the stop conditions. A condition on time itself sets a breakpoint, which lies
+* in the past for every read after the first and is then refused with a warning.
+VCLOCK clock 0 pwl(0 0 1u 1k)
+
 .control
 set num_threads=1
-save vddn t0n vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ xarray.out0 xarray.out1 xarray.out2 xarray.out3 xarray.out4 xarray.out5 xarray.out6 xarray.out7
-+ xarray.outb0 xarray.outb1 xarray.outb2 xarray.outb3 xarray.outb4 xarray.outb5 xarray.outb6 xarray.outb7
+
+* Plain Newton never converges on the idle state, where the input pairs' sources float, and
+* ngspice only falls back to gmin stepping after 100 iterations, so we go there at once. Steps of
+* 50 rather than 10 in gmin took about 160 iterations an operating point against 380, over 150
+* source-line settings at tt, ss_cold and ff_hot.
+option noopiter gminfactor=50
 
 * reference seen by the far column, from the operating point; the search state is kept in
 * variables because every tran opens a new plot
@@ -83,10 +90,20 @@ let value = v(vref)
 set vref_dc = "$&value"
 let value = v(vddn)/2
 set vh = "$&value"
+let value = 0.1*v(vddn)
+set rail_low = "$&value"
+let value = 0.9*v(vddn)
+set rail_high = "$&value"
 let value = v(t0n) + 3.7n
 set t_c1 = "$&value"
 let value = v(t0n) + 10n
 set t_sample = "$&value"
+let value = v(t0n) + 10.05n
+set t_end = "$&value"
+let value = (v(t0n) + 8.25n)*1e9
+set check1 = "$&value"
+let value = (v(t0n) + 9n)*1e9
+set check2 = "$&value"
 set low0 = -0.04
 set high0 = 0.04
 set low1 = -0.04
@@ -123,7 +140,13 @@ repeat 5
   alter vsl6 dc = $&level
   let level = $vref_dc + ($low7 + $high7)/2
   alter vsl7 dc = $&level
-  tran 10p 10.05n 0 50p
+
+  * delete all below drops the save list too, so it is given again for every read
+  save vddn t0n clock vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ xarray.out0 xarray.out1 xarray.out2 xarray.out3 xarray.out4 xarray.out5 xarray.out6 xarray.out7
++ xarray.outb0 xarray.outb1 xarray.outb2 xarray.outb3 xarray.outb4 xarray.outb5 xarray.outb6 xarray.outb7
+  stop when v(clock) gt $check1
+  tran 10p $t_end 0 50p
   if $round = 0
     meas tran od0 find v(xarray.out0) at=$t_c1
     meas tran odb0 find v(xarray.outb0) at=$t_c1
@@ -158,14 +181,63 @@ repeat 5
     let value = (od7 - odb7)*1e3
     set outdiff_c7 = "$&value"
   end
-  meas tran d0 find v(dout0) at=$t_sample
-  meas tran d1 find v(dout1) at=$t_sample
-  meas tran d2 find v(dout2) at=$t_sample
-  meas tran d3 find v(dout3) at=$t_sample
-  meas tran d4 find v(dout4) at=$t_sample
-  meas tran d5 find v(dout5) at=$t_sample
-  meas tran d6 find v(dout6) at=$t_sample
-  meas tran d7 find v(dout7) at=$t_sample
+
+  * A read may end at one of two checkpoints, 8.25 and 9 ns into it, once every column's latch has
+  * resolved and its DOUT sits at the matching rail, since neither can move again before SAE
+  * falls. Otherwise it runs on and DOUT is sampled at 10 ns as before. Pausing at every time
+  * point after SAE stopped a transient on convergence at ss_cold, so we pause twice at most.
+  set stage = 1
+  let busy = 1
+  while busy
+    let last = length(time) - 1
+    let known = 0
+    let known = known + (v(xarray.out0)[last] lt $rail_low)*(v(xarray.outb0)[last] gt $rail_high)*(v(dout0)[last] gt $rail_high)
+    let known = known + (v(xarray.outb0)[last] lt $rail_low)*(v(xarray.out0)[last] gt $rail_high)*(v(dout0)[last] lt $rail_low)
+    let known = known + (v(xarray.out1)[last] lt $rail_low)*(v(xarray.outb1)[last] gt $rail_high)*(v(dout1)[last] gt $rail_high)
+    let known = known + (v(xarray.outb1)[last] lt $rail_low)*(v(xarray.out1)[last] gt $rail_high)*(v(dout1)[last] lt $rail_low)
+    let known = known + (v(xarray.out2)[last] lt $rail_low)*(v(xarray.outb2)[last] gt $rail_high)*(v(dout2)[last] gt $rail_high)
+    let known = known + (v(xarray.outb2)[last] lt $rail_low)*(v(xarray.out2)[last] gt $rail_high)*(v(dout2)[last] lt $rail_low)
+    let known = known + (v(xarray.out3)[last] lt $rail_low)*(v(xarray.outb3)[last] gt $rail_high)*(v(dout3)[last] gt $rail_high)
+    let known = known + (v(xarray.outb3)[last] lt $rail_low)*(v(xarray.out3)[last] gt $rail_high)*(v(dout3)[last] lt $rail_low)
+    let known = known + (v(xarray.out4)[last] lt $rail_low)*(v(xarray.outb4)[last] gt $rail_high)*(v(dout4)[last] gt $rail_high)
+    let known = known + (v(xarray.outb4)[last] lt $rail_low)*(v(xarray.out4)[last] gt $rail_high)*(v(dout4)[last] lt $rail_low)
+    let known = known + (v(xarray.out5)[last] lt $rail_low)*(v(xarray.outb5)[last] gt $rail_high)*(v(dout5)[last] gt $rail_high)
+    let known = known + (v(xarray.outb5)[last] lt $rail_low)*(v(xarray.out5)[last] gt $rail_high)*(v(dout5)[last] lt $rail_low)
+    let known = known + (v(xarray.out6)[last] lt $rail_low)*(v(xarray.outb6)[last] gt $rail_high)*(v(dout6)[last] gt $rail_high)
+    let known = known + (v(xarray.outb6)[last] lt $rail_low)*(v(xarray.out6)[last] gt $rail_high)*(v(dout6)[last] lt $rail_low)
+    let known = known + (v(xarray.out7)[last] lt $rail_low)*(v(xarray.outb7)[last] gt $rail_high)*(v(dout7)[last] gt $rail_high)
+    let known = known + (v(xarray.outb7)[last] lt $rail_low)*(v(xarray.out7)[last] gt $rail_high)*(v(dout7)[last] lt $rail_low)
+    let busy = (known lt 8) and ($stage lt 3)
+    if busy
+      delete all
+      if $stage = 1
+        stop when v(clock) gt $check2
+      end
+      let value = $stage + 1
+      set stage = "$&value"
+      resume
+    end
+  end
+  delete all
+  if (known eq 8) and (time[last] lt $t_sample)
+    let d0 = v(dout0)[last]
+    let d1 = v(dout1)[last]
+    let d2 = v(dout2)[last]
+    let d3 = v(dout3)[last]
+    let d4 = v(dout4)[last]
+    let d5 = v(dout5)[last]
+    let d6 = v(dout6)[last]
+    let d7 = v(dout7)[last]
+  else
+    meas tran d0 find v(dout0) at=$t_sample
+    meas tran d1 find v(dout1) at=$t_sample
+    meas tran d2 find v(dout2) at=$t_sample
+    meas tran d3 find v(dout3) at=$t_sample
+    meas tran d4 find v(dout4) at=$t_sample
+    meas tran d5 find v(dout5) at=$t_sample
+    meas tran d6 find v(dout6) at=$t_sample
+    meas tran d7 find v(dout7) at=$t_sample
+  end
   let middle = ($low0 + $high0)/2
   if d0 gt $vh
     set high0 = "$&middle"

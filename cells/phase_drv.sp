@@ -6,9 +6,9 @@
 * Each chain turns its line on late and off early. The on edge passes the long-L NMOS of the
 * first stage, whose length sets the delay, and the off edge passes only short devices. The
 * lengths give at least 100 ps between one switch opening and the next closing at every corner
-* (108 ps at fs_cold, the tightest, where the long NMOS is fastest against the PMOS off edges;
-* phase_gap bench on the extracted array). Output stages are sized for 80 fF of column gates
-* and bus.
+* (138 ps at fs_cold, the tightest, where the long NMOS is fastest against the PMOS off edges;
+* phase_gap bench on the extracted array, driven by the routed sequencer). Output stages are
+* sized for 80 fF of column gates and bus.
 
 * PREIB, on when low
 * 1 um against SAE turning off
@@ -20,10 +20,12 @@ XPI3N PREIB PI2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XPI3P PREIB PI2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
 * PREOB, on when low
-* 1.4 um, since CANB turning off arrives a stage later than the other off edges
+* 1.4 um, since CANB turning off arrives a stage later than the other off edges. The first
+* PMOS and second NMOS are wider than in the other chains to hurry PREOB's off edge ahead of
+* SAE (99 ps at fs_cold at 1 um and 1.5 um).
 XPO1N PO1 PREO_EN VSS VSS sg13_lv_nmos w=0.5u l=1.4u ng=1
-XPO1P PO1 PREO_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XPO2N PO2 PO1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPO1P PO1 PREO_EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XPO2N PO2 PO1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XPO2P PO2 PO1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XPO3N PREOB PO2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XPO3P PREOB PO2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4

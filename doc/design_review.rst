@@ -85,7 +85,7 @@ First review
      - The wake bench runs at WAKE = 0, so the locked wake rows are judged at the floor (the
        project rows wake_floor_settled and wake_floor_read repeated them at WAKE = 0 and were
        removed); the sequencer testbench checks WAKE = 0, 1, N_MIN - 1, N_MIN and 63.
-     - runs (the seq_bench row around the model waits for the model)
+     - runs; seq_bench, the self-checking bench around the model, covers the same codes
    * - R10
      - Back-to-back reads of a 100 kOhm cell recover little of the BLS charge sharing.
      - medium
@@ -134,10 +134,12 @@ Second review
    * - 3
      - The whole-macro benches use the Yosys netlist without clock tree or routing.
      - medium
-     - The routed netlist with its wire loads will replace it once the flow exists, and the flow
-       will bound CLK-to-phase delay and skew.
-     - seq_route, seq_setup_slack and seq_hold_slack rows.
-     - not built yet (pending)
+     - The whole-macro benches simulate the netlist routed by the stock flow, with its clock tree
+       and each net's wire capacitance from the flow's SPEF. The flow's constraints bound the
+       CLK-to-phase delay and the skew between phase enables at the slow and fast corners.
+     - seq_route, seq_setup_slack and seq_hold_slack rows (seq_flow bench); every whole-macro
+       bench on the routed netlist, and the phase_gap bench, which prints clk_to_sae_ns.
+     - runs
    * - 4
      - The 60 mV budget has no line for supply ripple.
      - medium
@@ -254,8 +256,8 @@ Review of the boost window
      - A single exponential cannot fit a boosted wake.
      - high
      - The model will be two-phase.
-     - model_wake row.
-     - not built yet (pending)
+     - model_wake row: the model's wake time against the transistors' at every corner.
+     - runs
    * - B5
      - The boost alone leaves CI near 21,000 CPU-s.
      - high

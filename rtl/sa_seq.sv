@@ -3,8 +3,8 @@
 // restart also raises BOOST for the first BOOST_PERIODS periods, so that the boost ladder brings
 // VREF and VBIAS most of the way before the main ladder settles the rest.
 // A read starts on the rising CLK edge that samples RD high while READY is high, and its phases come
-// from a one-hot chain of rising-edge flops and a row of falling-edge flops, so every enable is a
-// flop or a gate with a single moving input. PD stops the clock at the pin and resets everything at once.
+// from two rising-edge flops and four falling-edge ones, so every enable is a flop or a gate with
+// a single moving input. PD stops the clock at the pin and resets everything at once.
 module sa_seq (
   input  logic       CLK,
   input  logic       RD,
@@ -41,20 +41,22 @@ module sa_seq (
   logic ready;
   logic boost;
   logic [2:0] boost_left;
-  logic [3:0] period;
-  logic start, late;
-  logic cancel, reference, sense, read_busy, bias_off;
+  logic start, first, late;
+  logic cancel, reference, sense, read_busy;
 
   // Clock gate at the pin
   // The kit cells are instantiated so that synthesis keeps them. The NAND with its inverted
   // input on PD is the only load on CLK, so a running CLK costs nothing in power-down. Each
-  // flop clock then passes one ICG, always open except for the static registers, so the
-  // rising-edge flops on either clock see the same edge, and the falling-edge flops lag their
-  // CLK edge by about as much as the rising-edge ones. That keeps PRE and C2B close to half a
-  // period.
+  // flop clock then passes one NAND and inverter pair, so the rising-edge flops on either
+  // clock see the same edge, and the falling-edge flops lag their CLK edge by about as much
+  // as the rising-edge ones. That keeps PRE and C2B close to half a period.
+  // run_gate is an AND2 with A tied high. Its output stage is the ICG's, with the clock on the
+  // same bottom NMOS, and it saves a latch toggling at 400 MHz. fall_gate stays an ICG, since
+  // an AND2 there clocks the falling-edge flops some 35 ps earlier and takes CAN_EN out of the
+  // slow window.
   sg13g2_nand2b_1 pin_gate (.Y(clock_n), .A_N(PD), .B(CLK));
   sg13g2_inv_2 clock_buffer (.Y(clock_root), .A(clock_n));
-  sg13g2_lgcp_1 run_gate (.GCLK(clock), .CLK(clock_root), .GATE(1'b1));
+  sg13g2_and2_1 run_gate (.X(clock), .A(1'b1), .B(clock_root));
   sg13g2_lgcp_1 hold_gate (.GCLK(clock_gated), .CLK(clock_root), .GATE(gate_enable));
   sg13g2_lgcp_1 fall_gate (.GCLK(clock_fall), .CLK(clock_n), .GATE(1'b1));
 
@@ -72,24 +74,33 @@ module sa_seq (
 
   // REFSEL synchroniser
   // It runs from PD falling, so the code is settled by the time the release reaches the
-  // code register.
+  // code register. Only the first stage is clocked on every edge. The second stage sits on
+  // the gated clock, which we also open whenever the two stages differ, so it takes every
+  // change all the same. The compare ahead of the gate has the same period to settle as the
+  // second stage's D input, so the synchroniser keeps its resolution time.
   always_ff @(posedge clock or negedge pd_n)
-    if (!pd_n) {refsel_sync, refsel_meta} <= 4'b0000;
-    else {refsel_sync, refsel_meta} <= {refsel_meta, REFSEL};
+    if (!pd_n) refsel_meta <= 2'b00;
+    else refsel_meta <= REFSEL;
+
+  always_ff @(posedge clock_gated or negedge pd_n)
+    if (!pd_n) refsel_sync <= 2'b00;
+    else refsel_sync <= refsel_meta;
 
   // Code in use
   // The one-hot code register leaves reset empty, so the first edge after the release sees a
   // change and loads the code and the count like any later REFSEL change. It needs no load
   // enable because without a change it already holds the decoded code.
   assign change = ~select[refsel_sync];
-  assign gate_enable = change | ~ready;
+  assign gate_enable = change | ~ready | (refsel_meta != refsel_sync);
 
   always_ff @(posedge clock_gated or negedge reset_n)
     if (!reset_n) select <= 4'b0000;
     else select <= 4'b0001 << refsel_sync;
 
   // Wake count
-  // It needs no enable of its own, since its clock runs only on a change or while READY is low.
+  // It needs no enable of its own, since its clock runs only while READY is low or around a
+  // change. On the edge that moves the second REFSEL stage it may step below zero, but the
+  // change on the next edge loads it again.
   assign wake_count = (WAKE > N_MIN) ? WAKE : 6'(N_MIN);
 
   always_ff @(posedge clock_gated or negedge reset_n)
@@ -110,20 +121,25 @@ module sa_seq (
     end else if (boost_left != 3'd0) boost_left <= boost_left - 3'd1;
     else boost <= 1'b0;
 
-  always_ff @(posedge clock or negedge reset_n)
+  // Ready flag
+  // It sits on the gated clock, since with READY high and no change it would only load itself.
+  always_ff @(posedge clock_gated or negedge reset_n)
     if (!reset_n) ready <= 1'b0;
     else ready <= ~change & (ready | (count == 8'd1));
 
   // Read chain on rising edges
-  assign start = RD & ready & ~change & ~|period[2:0];
+  // first is high in a read's first period and late in its last two. start and late take
+  // read_busy from the falling edge half a period back, so no flop has to mark the second
+  // and third periods, and the next read can start on the fourth edge, back to back.
+  assign start = RD & ready & ~change & ~read_busy;
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      period <= 4'b0000;
+      first <= 1'b0;
       late <= 1'b0;
     end else begin
-      period <= {period[2:0], start};
-      late <= period[1] | period[2];
+      first <= start;
+      late <= read_busy & ~first;
     end
 
   // Falling-edge phases
@@ -133,13 +149,11 @@ module sa_seq (
       reference <= 1'b0;
       sense <= 1'b0;
       read_busy <= 1'b0;
-      bias_off <= 1'b0;
     end else begin
-      cancel <= period[0];
-      reference <= period[1];
+      cancel <= first;
+      reference <= cancel;
       sense <= late;
-      read_busy <= |period[2:0];
-      bias_off <= period[1] | period[2];
+      read_busy <= first | cancel | reference;
     end
 
   // Phase enables
@@ -149,12 +163,12 @@ module sa_seq (
   // flop, the second input being static at that edge.
   assign CAN_EN = cancel;
   sg13g2_and2_1 reference_gate (.X(REFR_EN), .A(reference), .B(read_busy));
-  sg13g2_and2_1 isolation_gate (.X(ISO_EN), .A(reference), .B(period[2]));
-  assign REFB_EN = reference & period[1];
+  sg13g2_and2_1 isolation_gate (.X(ISO_EN), .A(reference), .B(late));
+  assign REFB_EN = reference & ~late;
   assign SAE_EN = sense & late;
   assign PREO_EN = ~(cancel | (sense & late));
-  assign PREI_EN = ~(read_busy | period[3]);
-  assign BIAS_EN = reset_n & ~(late | bias_off);
+  assign PREI_EN = ~(read_busy | late);
+  assign BIAS_EN = reset_n & ~(late | reference);
 
   // Ladder and status
   assign EN = reset_n;

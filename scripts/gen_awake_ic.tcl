@@ -1,4 +1,4 @@
-# Writes the .ic lines that start the synthesised sa_seq awake and idle, READY high, from its netlist.
+# Writes the .ic lines that start sa_seq awake and idle, READY high, from its synthesised or routed netlist.
 # Usage: tclsh scripts/gen_awake_ic.tcl NETLIST OUTPUT [PATH]
 # PATH is the sequencer's instance path in the benches (default xmac.xseq).
 
@@ -10,8 +10,8 @@ set state {
     BSEL0 {vdd*(refsel==0)}  BSEL1 {vdd*(refsel==1)}  BSEL2 {vdd*(refsel==2)}  BSEL3 {vdd*(refsel==3)}
     count0 0  count1 0  count2 0  count3 0  count4 0  count5 0  count6 0  count7 0
     READY {vdd}
-    period0 0  period1 0  period2 0  period3 0  late 0
-    CAN_EN 0  reference 0  sense 0  read_busy 0  bias_off 0
+    first 0  late 0
+    CAN_EN 0  reference 0  sense 0  read_busy 0
     BOOST 0  boost_left0 0  boost_left1 0  boost_left2 0
 }
 
@@ -36,6 +36,25 @@ if {[catch {open $netlist} channel]} {
 set text [read $channel]
 close $channel
 
+# Clock tree buffers, output net to input net
+set drivers {}
+foreach line [split $text \n] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[regexp {^sg13g2_buf_[0-9]+$} [lindex $words end]] && [llength $words] == 6} {
+        dict set drivers [lindex $words 1] [lindex $words 2]
+    }
+}
+
+# Net at the head of a buffer chain
+proc root_of {net} {
+    set seen {}
+    while {[dict exists $::drivers $net] && $net ni $seen} {
+        lappend seen $net
+        set net [dict get $::drivers $net]
+    }
+    return $net
+}
+
 set lines {}
 set seen {}
 set latches 0
@@ -44,13 +63,15 @@ foreach line [split $text \n] {
     set cell [lindex $words end]
     set instance [string tolower [lindex $words 0]]
     switch -- $cell {
-        sg13g2_dfrbpq_1 {
+        sg13g2_dfrbpq_1 - sg13g2_dfrbpq_2 {
             # Q CLK D RESET_B VDD VSS: the latch that holds is the slave with its clock low and
-            # the master with it high, and Q follows either through two inverters
+            # the master with it high, and Q follows either through two inverters. Both sizes
+            # share their internal node names.
             if {[llength $words] != 8} {
                 fail "flop line with [llength $words] fields: $line"
             }
             lassign $words - q clock
+            set clock [root_of $clock]
             if {![dict exists $state $q]} {
                 fail "flop $q has no idle state"
             }
@@ -72,7 +93,7 @@ foreach line [split $text \n] {
                 fail "clock gate line with [llength $words] fields: $line"
             }
             lassign $words - gclk clock gate
-            if {$clock eq "clock_n"} {
+            if {[root_of $clock] eq "clock_n"} {
                 if {$gclk ne "clock_fall"} {
                     fail "clock gate $gclk on clock_n"
                 }
@@ -92,8 +113,8 @@ foreach q [dict keys $state] {
 if {[llength $missing]} {
     fail "no flop for [join $missing {, }]"
 }
-if {$latches != 3} {
-    fail "$latches clock gates, three expected"
+if {$latches != 2} {
+    fail "$latches clock gates, two expected"
 }
 
 set channel [open $output w]

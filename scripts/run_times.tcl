@@ -3,7 +3,8 @@
 
 namespace eval runtimes {}
 
-# One run folder holds run.sp, written as the run starts, and run.log, closed as it ends
+# One run folder holds run.sp, written as the run starts, and run.log, closed as it ends; a
+# command bench's folder holds command.log.cmd and command.log instead
 proc runtimes::collect {spec} {
     if {![file isdirectory $spec]} {
         error "no folder $spec"
@@ -13,6 +14,10 @@ proc runtimes::collect {spec} {
         foreach run [glob -nocomplain -type d -directory $bench *] {
             set deck [file join $run run.sp]
             set log [file join $run run.log]
+            if {![file exists $deck] || ![file exists $log]} {
+                set deck [file join $run command.log.cmd]
+                set log [file join $run command.log]
+            }
             if {![file exists $deck] || ![file exists $log]} {
                 continue
             }

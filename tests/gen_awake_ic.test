@@ -40,11 +40,24 @@ test awake-1.4 {only the clock gate on the inverted clock is held, open} -body {
 
 test awake-1.5 {one line a flop and one for the gate, after the title} -body {
     llength [generate awake_seq.sp]
-} -result 35
+} -result 31
 
 test awake-1.6 {another instance path} -body {
     line_of [generate awake_seq.sp xtop.xs] x32
 } -result {.ic v(xtop.xs.x32.net5)={vdd} v(xtop.xs.x32.net2)={0}}
+
+test awake-1.7 {routed: a falling-edge flop behind two tree buffers is held in the master} -body {
+    line_of [generate awake_routed.sp] xcan_en__dff_pn0_
+} -result {.ic v(xmac.xseq.xcan_en__dff_pn0_.net4)={0} v(xmac.xseq.xcan_en__dff_pn0_.net6)={vdd}}
+
+test awake-1.8 {routed: the upsized flop on the rising clock is held in the slave} -body {
+    line_of [generate awake_routed.sp] xlate__dff_pn0_
+} -result {.ic v(xmac.xseq.xlate__dff_pn0_.net5)={0} v(xmac.xseq.xlate__dff_pn0_.net2)={vdd}}
+
+test awake-1.9 {routed: one line a flop and one for the gate on clock_n} -body {
+    set lines [generate awake_routed.sp]
+    list [llength $lines] [line_of $lines xfall_gate]
+} -result {31 {.ic v(xmac.xseq.xfall_gate.int_gate)={vdd} v(xmac.xseq.xfall_gate.net1)=0}}
 
 test awake-2.1 {missing file fails} -body {
     generate no_such_netlist.sp
@@ -66,7 +79,11 @@ test awake-2.5 {flop on an unknown clock fails} -body {
     generate awake_unknown_clock.sp
 } -returnCodes error -match glob -result {*unknown clock clock_root*}
 
-test awake-2.6 {no arguments fails} -body {
+test awake-2.6 {routed: a tree from an unknown net fails} -body {
+    generate awake_routed_stray.sp
+} -returnCodes error -match glob -result {*unknown clock clock_root*}
+
+test awake-2.7 {no arguments fails} -body {
     exec [info nameofexecutable] $script
 } -returnCodes error -match glob -result {*usage*}
 

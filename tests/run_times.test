@@ -26,6 +26,18 @@ test sum-and-longest {runs of a bench are counted, summed, and the longest kept,
     list [dict get $first read] [dict get [runtimes::collect $root] read] [dict get $first offset]
 } -result {{2 900 600} {2 900 600} {1 50 50}}
 
+test command-bench {a command bench's run is timed from its command file to its log} -body {
+    set root [makeDirectory times_command]
+    set folder [file join $root model tt]
+    file mkdir $folder
+    close [open [file join $folder command.log.cmd] w]
+    close [open [file join $folder command.log] w]
+    file mtime [file join $folder command.log.cmd] 1000000
+    file mtime [file join $folder command.log] 1000140
+    fake $root read tt_1 300
+    list [dict get [runtimes::collect $root] model] [dict get [runtimes::collect $root] read]
+} -result {{1 140 140} {1 300 300}}
+
 test report-lines {the report has a header, a line per bench and a total} -body {
     set lines [split [runtimes::report {read {2 900 600} offset {1 50 50}}] \n]
     list [llength $lines] [lindex $lines end]

@@ -230,3 +230,44 @@ singular matrix at bitline 2, which hangs only on devices that are off at the fi
 More iterations a step or more gmin or source steps made it fail in more reads. A 1 TOhm shunt on
 every node (ngspice's rshunt, in the offset bench only) let every read converge, and it adds a
 few nanoamperes over the whole circuit.
+
+## Phase drivers: SAE against PRE behind the routed sequencer
+With the routed sequencer in the phase_gap bench, its clock tree and wires spread the phase
+enables by up to 0.55 ns at the slow corner (the flow's skew figure), and at fs_cold the gap from
+SAE turning off to PREIB turning on fell to 88 ps, and from PREOB turning off to SAE turning on
+to 99 ps, against 100 ps. The first attempt lengthened PREIB's first NMOS from 1 to 1.3 um and
+PREOB's from 1.4 to 1.7 um, and widened PREOB's first PMOS and second NMOS to hurry its off
+edge. It gave 139 ps at fs_cold, but at ss_cold PREOB's on edge came more than 2 ns after its
+CLK edge, outside the bench's window, which also shortens the output precharge. The second kept
+PREOB's 1.4 um with the wider devices (143 ps at fs_cold, 173 ps at ss_cold). With the sequencer
+of the next entry, PREI_EN rises from the same flop as SAE_EN falls, and SAE to PREIB is 208 ps
+at fs_cold with the 1 um NMOS, so PREIB is back at 1 um. The narrowest gap is now PREOB turning
+off ahead of SAE, 138 ps at fs_cold (phase_gap bench, extracted array, routed sequencer).
+
+## Sequencer: power of the routed netlist
+The routed sequencer, with its clock tree and wire loads, put the macro at 1.159 mW at tt against
+the 1.1 mW limit (power bench), where the Yosys netlist had given 1.092 mW. The sequencer took
+0.350 mW of it. Thirteen runs of the flow with other utilisation, placement density and clock
+buffers brought it from 1.225 to that 1.159 mW and no further. The logic was then cut, each step
+measured with a sequencer-only bench at tt and the flow's slacks:
+
+- Both always-open clock gates as AND2 gates, READY on the gated clock, two phase flops merged:
+  the falling-edge tree came 75 ps earlier and CAN_EN missed the slow corner's window (hold
+  -0.033 ns). Dropped.
+- The falling-edge gate back to an ICG, and the second REFSEL stage on the gated clock: about
+  1.086 mW, but 0.7 ps of hold slack at the slow corner and 99 ps of phase gap at fs_cold.
+  Dropped for margin.
+- As the second, with the read chain cut from ten flops to six (two on rising edges, four on
+  falling ones): 1.056 mW, of which 0.248 mW is the sequencer, with 41 ps of hold slack and
+  99 ps of setup slack.
+
+The third is the design. A random comparison of the old and new logic over some 25,000 reads
+with REFSEL changes and power-downs found no difference on a known output.
+
+## Model: step at BOOST fall at ss_cold
+The model's main-ladder recovery is one exponential from the step at BOOST fall. At ss_cold,
+VREF recovers past its final value by about 1.5 mV within 3 ns and comes back over some tens
+of nanoseconds (step run of the model bench), so a fit over the whole recovery gave a time
+constant far too long. The fit now takes the points up to the first crossing of the final
+value. The model's wake time is then within 1.9% of the transistor run at ss_cold, the largest
+error of the five corners (model bench, schematic ladder).
