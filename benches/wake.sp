@@ -4,7 +4,8 @@
 .param t_rd=1n t_pd_rise=1
 .include macro_rig.inc
 .include ../cells/sa_macro.sp
-.tran 10p {t_stop} 0 100p
+* A 100 ps step limit let the trapezoidal method stop on 'timestep too small' at tt
+.tran 10p {t_stop} 0 50p
 
 * Replica ladder, always on and unloaded, for VREF's settled value at the same supply. The
 * selected tap of the real ladder carries the charging current, so it shows only a few per

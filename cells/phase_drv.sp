@@ -6,7 +6,7 @@
 * Each chain turns its line on late and off early. The on edge passes the long-L NMOS of the
 * first stage, whose length sets the delay, and the off edge passes only short devices. The
 * lengths give at least 100 ps between one switch opening and the next closing at every corner
-* (138 ps at fs_cold, the tightest, where the long NMOS is fastest against the PMOS off edges;
+* (143 ps at fs_cold, the tightest, where the long NMOS is fastest against the PMOS off edges;
 * phase_gap bench on the extracted array, driven by the routed sequencer). Output stages are
 * sized for 80 fF of column gates and bus.
 

@@ -39,11 +39,12 @@ set_false_path -hold -from [get_ports {PD REFSEL[*]}]
 # Phase windows
 # Every phase enable must switch inside a window after its own CLK edge, rising or falling, so the
 # window bounds both the CLK-to-phase delay and the skew between any two enables. The routed
-# netlist keeps some 40 ps inside the windows at the early side and 100 ps at the late side. The
-# slow window ends at 1.5 ns, past the 1.2 ns of the read-cycle budget, since the pin gate, the
-# clock gates and a two-level tree take 0.7 ns there. Corner runs of scripts/seq_flow.sh set
-# seq_corner to judge a corner against its own window, and the flow repairs against their union.
-set windows {slow {0.85 1.5} fast {0.33 0.67}}
+# netlist keeps some 50 ps inside the windows at the early side and 60 to 80 ps at the late side.
+# The slow window ends at 1.3 ns, past the 1.2 ns of the read-cycle budget, since the latest
+# enable comes through the pin gate, a clock gate, a flop and two gates there. Corner runs of
+# scripts/seq_flow.sh set seq_corner to judge a corner against its own window, and the flow
+# repairs against their union.
+set windows {slow {0.6 1.3} fast {0.23 0.57}}
 if {[info exists seq_corner] && [dict exists $windows $seq_corner]} {
     lassign [dict get $windows $seq_corner] earliest latest
 } else {

@@ -47,13 +47,13 @@ module sa_seq (
   // Clock gate at the pin
   // The kit cells are instantiated so that synthesis keeps them. The NAND with its inverted
   // input on PD is the only load on CLK, so a running CLK costs nothing in power-down. Each
-  // flop clock then passes one NAND and inverter pair, so the rising-edge flops on either
-  // clock see the same edge, and the falling-edge flops lag their CLK edge by about as much
-  // as the rising-edge ones. That keeps PRE and C2B close to half a period.
+  // flop clock then passes one gate ending in a NAND and inverter pair, so the falling-edge
+  // flops lag their CLK edge by about as much as the rising-edge ones. That keeps PRE and C2B
+  // close to half a period. Only the gated clock, which no phase flop uses, gets a clock tree.
   // run_gate is an AND2 with A tied high. Its output stage is the ICG's, with the clock on the
-  // same bottom NMOS, and it saves a latch toggling at 400 MHz. fall_gate stays an ICG, since
-  // an AND2 there clocks the falling-edge flops some 35 ps earlier and takes CAN_EN out of the
-  // slow window.
+  // same bottom NMOS, and it saves a latch toggling at 400 MHz. fall_gate stays an ICG. An AND2
+  // there clocked the falling-edge flops some 35 ps earlier, and CAN_EN left the slow window
+  // that the flow had while every gate drove a clock tree.
   sg13g2_nand2b_1 pin_gate (.Y(clock_n), .A_N(PD), .B(CLK));
   sg13g2_inv_2 clock_buffer (.Y(clock_root), .A(clock_n));
   sg13g2_and2_1 run_gate (.X(clock), .A(1'b1), .B(clock_root));
@@ -63,7 +63,9 @@ module sa_seq (
   assign pd_n = ~PD;
 
   // Release synchroniser
-  always_ff @(posedge clock_gated or negedge pd_n)
+  // It runs on the ungated clock, whose flops sit right behind their gate, since its recovery
+  // path to the falling-edge flops has only half a period.
+  always_ff @(posedge clock or negedge pd_n)
     if (!pd_n) {released, release_meta} <= 2'b00;
     else {released, release_meta} <= {release_meta, 1'b1};
 

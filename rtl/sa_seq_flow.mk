@@ -20,25 +20,27 @@ export CORE_UTILIZATION = 60
 export PLACE_DENSITY = 0.8
 export NUM_CORES = 2
 
-# Outputs leave from their own gates, since a port buffer would add a stage to the CLK-to-phase
-# delay.
-export BUFFER_PORTS_ARGS = -inputs
+# No port buffers. On an output one would add a stage to the CLK-to-phase delay, and every
+# input already comes from a strong driver, while each buffer's leakage counts in power-down.
+export DONT_BUFFER_PORTS = 1
 export MAKE_TRACKS = $(SEQ_WORK)/tracks.tcl
 export FASTROUTE_TCL = $(SEQ_WORK)/fastroute.tcl
 
 # Clock tree
+# Only clock_gated gets a tree. The gates of clock and clock_fall drive their six and four flops
+# directly, since a tree there put two buffers into every CLK-to-phase path, and with 37 MHz
+# ripple at ss_cold DOUT then came after the cycle's end.
 # Liberty's fanout limit of 8 holds on the clock nets too, so the leaf clusters stay at 8.
-# The tree builder stops at the inverter ahead of two of the clock gates, so the nets behind
-# all three gates are named as roots. Dummy loads are left out because the final report's
-# clock view stops on their open outputs.
-# Every tree buffer is a buf_1. The phase windows fix the tree's latency, so a larger buffer
-# only costs more power at 400 MHz.
+# The tree builder stops at the inverter ahead of the clock gates, so the net behind the gate
+# is named as the root. Dummy loads are left out because the final report's clock view stops
+# on their open outputs. Every tree buffer is a buf_1, since a larger one only costs more power
+# at 400 MHz.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_BUF_LIST = sg13g2_buf_1
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
     -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE) \
-    -buf_list {$(CTS_BUF_LIST)} -clk_nets {clock clock_gated clock_fall} -dont_use_dummy_load
+    -buf_list {$(CTS_BUF_LIST)} -clk_nets {clock_gated} -dont_use_dummy_load
 export PRE_CTS_TCL = $(SEQ_WORK)/pre_cts.tcl
 
 # Timing repair after the tree

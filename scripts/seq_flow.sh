@@ -48,22 +48,9 @@ proc single {kind name} {
 }
 
 # Root of clock_gated
-# The release synchroniser sits on this tree, and its recovery path to the falling-edge flops
-# has half a period, so the root buffer is removed. The tree is idle during reads.
+# The gate drives the four leaves itself, so the root buffer is removed. The tree is idle
+# during reads.
 remove_buffers [single cells clkbuf_0_clock_gated]
-
-# Leaves of clock_fall
-# Its four flops are moved onto one leaf, so they stay two buffers behind their gate as those
-# of clock do, and one toggling buffer goes.
-set kept [single nets clknet_1_0__leaf_clock_fall]
-set folded [single nets clknet_1_1__leaf_clock_fall]
-foreach pin [get_pins -of_objects $folded -filter "direction == input"] {
-    disconnect_pin $folded $pin
-    connect_pin $kept $pin
-}
-delete_instance [single cells clkbuf_1_1__f_clock_fall]
-delete_net $folded
-estimate_parasitics -placement
 
 # Repair
 set ::clock_tree_built 1

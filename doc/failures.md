@@ -271,3 +271,21 @@ of nanoseconds (step run of the model bench), so a fit over the whole recovery g
 constant far too long. The fit now takes the points up to the first crossing of the final
 value. The model's wake time is then within 1.9% of the transistor run at ss_cold, the largest
 error of the five corners (model bench, schematic ladder).
+
+## Sequencer: clock trees on the phase flops
+The first CI run with the routed sequencer (commit e0fe36d) missed three rows. With 37 MHz
+ripple at ss_cold and 60 mV bitlines, 4 of 80 bits were wrong, as DOUT of the read in the
+supply's low phase settled 38 ps after the cycle's end with CLK to SAE at 1.77 ns (1.29 ns on the
+Yosys netlist). The flow had put a two-level tree of buf_1 behind each clock gate, though the
+phase flops are only six on the rising and four on the falling clock. Those two clocks now have
+no tree, the release synchroniser moved onto the ungated clock so that its recovery path to the
+falling-edge flops still fits in half a period, and the phase windows moved down by 0.25 ns at
+the slow corner and by 0.1 ns at the fast one, a little wider at the slow corner (0.7 against
+0.65 ns) and 0.2 ns tighter at its late side. CLK to SAE is then 1.47 ns in that read, and every
+bit is right with 111 ps to spare (ripple_37mhz at ss_cold, refsel 3).
+Power-down current at ff_hot and 105 C was 5.07 uA against 5 uA, since the flow's buffers on the
+ten inputs and the tree leak about 0.17 uA more than the Yosys netlist. Without the two trees it
+was 5.03 uA, and without the input buffers as well 4.92 uA (pd bench), every input coming from a
+strong driver of the chip.
+The wake bench stopped at tt on 'timestep too small' at the supply's inductor during the first
+read. It now keeps a 50 ps step limit like the power and pd benches, and runs to the end in 174 s.
