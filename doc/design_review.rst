@@ -215,8 +215,8 @@ Review of the first landing
      - Boost window, wake rows at the floor, a shorter pd bench, offset reads without lead-in
        and with an early stop, trapezoidal integration.
      - README's CPU table from scripts/run_times.tcl.
-     - runs; 12,078 CPU-s in the CI run of 62ab4a5, 0.7% over the 12,000 CPU-s budget, and
-       11,446 CPU-s for the same circuits in the run of 1c14744; the README names the next lever
+     - runs; the CI run of 288683f added up to 14,591 s of wall time on a shared machine, and
+       that of e0fe36d, one commit earlier, to 11,358 s; CI now also prints its CPU time
 
 Review of the boost window
 --------------------------

@@ -12,19 +12,20 @@ corner(i) = word(corners, i)
 
 # VREF wake at the 5/12 tap, transistors against the model
 set output out."/wake.png"
-set title "VREF at the far column after PD falls, WAKE = 0, 5/12 tap"
+set title "VREF after PD falls, WAKE = 0, 5/12 tap: ladder and array against the model"
 set xlabel "time after PD falls (ns)"
 set ylabel "VREF (V)"
 set xrange [0:60]
 set yrange [0:0.6]
 plot for [i in "1 2"] data."/wake_".corner(i+0).".dat" using 1:2 with lines lw 2 \
-         title corner(i+0)." extracted array", \
+         title corner(i+0)." transistors", \
      for [i in "1 2"] data."/wake_model_".corner(i+0).".dat" using ($1-10):2 with lines dt 2 lw 2 \
          title corner(i+0)." model"
 
 # Offset sigma over corners and taps
 set output out."/offset.png"
-set title "Offset sigma, 8 columns x 10 mismatch samples, extracted array"
+set title "Offset sigma over 8 columns, 10 mismatch samples, extracted array"
+set key bottom right
 set xlabel "REFSEL (VREF = 1/12, 2/12, 3/12, 5/12 of VDD)"
 set ylabel "sigma (mV)"
 set xrange [-0.3:3.3]
@@ -36,6 +37,7 @@ plot 12 with lines lw 2 lc "black" title "limit", \
 # Sense time against bitline difference
 set output out."/sense.png"
 set title "Latch sense time against bitline difference, extracted array"
+set key top right
 set xlabel "|BL - VREF - offset| (mV)"
 set ylabel "SAE to the falling output at 10% VDD (ns)"
 set logscale x

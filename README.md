@@ -32,165 +32,139 @@ about 70 ns after the code load at ss_cold instead of some 140 ns. READY then ri
 the code load, about 86 ns after PD falls.
 
 The array is drawn in Magic (layout/sa_array.tcl) and every bench that includes it simulates its
-capacitance extraction.
+capacitance extraction. The sequencer is taken through the kit's stock OpenROAD flow, and the
+whole-macro benches simulate its routed netlist at transistor level, with each net's wire
+capacitance from the flow's SPEF. Only the gated clock of the static registers gets a clock
+tree, since every phase flop sits right behind its clock gate.
 
 ![sa_array layout](doc/sa_array_layout.png)
 
+A real-number model of the macro (model/sa_macro_model.sv) runs the sequencer's RTL in Icarus.
+VREF follows the boost ladder while BOOST is high, steps by the boost switches' charge when it
+falls and then settles on the main ladder, each as one exponential. Each column compares its
+bitline with VREF less its own offset at SAE, and DOUT follows after
+t = t0 + tau_L ln(VDD/|dV|). The model bench fits these parameters at every corner to block runs
+of the ladder with the array as its load, to offset runs and to sense-time runs, and compares
+the model's wake time with the transistors'.
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 62ab4a5, with a
-read-only copy of the shared folder beside it. It ended SIGNOFF OPEN for signoff/senseamp.toml
-(every failing item stands in `signoff/pending`) and SIGNOFF PASS for signoff/sa_array.toml. A
-second run, of commit 1c14744 with nothing beside the clone, ended the same way with every figure
-identical. The
-array is simulated as extracted from its layout (capacitance only) in every bench that includes
-it, and the other blocks as schematics, sa_seq as its Yosys netlist of sg13g2 cells at transistor
-level. The Status column says "array extracted" for those benches, "schematic" for the block
-benches that include no array, and "extracted" for the array's own configuration. Each row is the
-worst over the corners tt, ss_cold, ff_hot, sf_hot and fs_cold and the taps it names, and offset
-rows are the mean of 10 fixed-seed mismatch samples. Limits are the specification's, and the rows
-after the area row are the project's own.
+Every figure comes from one run of `.ci/run` on a clean clone of commit 288683f, with nothing
+beside it. It ended SIGNOFF OPEN for signoff/senseamp.toml, with the one failing row standing in
+`signoff/pending`, and SIGNOFF PASS for signoff/sa_array.toml. The datasheet
+([doc/datasheet.md](doc/datasheet.md)) gives every figure with its limit, its worst corner and
+whether it comes from the model, a schematic or the extracted array, and its plots.
 
-On the extracted array every row of the specification that has a bench is met, apart from the
-stretch goal of 8 mV offset sigma: the macro reads every written pattern at every corner and tap
-of its benches, with and without 100 mVpp of supply ripple, wakes to READY in 85.6 ns, and the
-worst offset sigma is 10.4 mV (108.4 mV^2 at sf_hot, refsel 2). The tightest are active power
-(1.092 mW against 1.1 mW), kickback (9.26 mV against 10 mV), the cycle at ss_cold (9.47 ns
-against 10 ns) and the power-down current at ff_hot and 105 C (4.89 uA against 5 uA). The latch
-core is drawn mirror-symmetric, and the output latches' sensing inverters have headers that CAN
-turns off, so that they draw no current while OUT and OUTB sit at half of VDD in the cancel
-phases (doc/failures.md gives the attempts). One project row misses: with the
-bitlines 15 mV from VREF and 37 MHz ripple, 33 of 80 bits are wrong at ss_cold, where the latch
-takes 2.4 to 2.6 ns in the supply's low phase.
+Every row of the specification that has a bench is met on the extracted array, apart from the
+stretch goal of 8 mV offset sigma. The worst offset sigma is 10.4 mV (108.1 mV^2 at sf_hot,
+tap 3). The tightest rows are power-down current (4.92 uA against 5 uA at ff_hot and 105 C),
+kickback (9.13 mV against 10 mV), the cycle at ss_cold (9.41 ns against 10 ns) and active power
+(1.039 mW against 1.1 mW). The model's wake time is within 1.9% of the transistors' at every
+corner, and the sequencer meets its bench, its reset test and the flow's rows. One row of the
+project's own misses: with the bitlines 15 mV from VREF and 37 MHz ripple, 27 of 80 bits are
+wrong at ss_cold, where the latch took 2.4 to 2.6 ns in the supply's low phase (doc/failures.md).
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole macro reads a written pattern at typical | at most 0 bits | 0 bits | tt refsel=0 | met, array extracted |
-| Every read of a written pattern on all columns correct at 60 mV bitline-to-VREF | at most 0 bits | 0 bits | tt refsel=0 | met, array extracted |
-| Latch resolves after SAE at 60 mV | at most 1.5 ns | 1.4182 ns | ss_cold refsel=3 | met, array extracted |
-| Read sequence, cycle's clock edge to DOUT valid | at most 10 ns | 9.4657 ns | ss_cold refsel=3 | met, array extracted |
-| Offset sigma squared after cancellation, all columns, no trim: at most (12 mV)^2 | at most 144 mV^2 | 108.44 mV^2 | sf_hot refsel=2, mean of 10 samples | met, array extracted |
-| Stretch: offset sigma squared at most (8 mV)^2 | at most 64 mV^2 | 108.44 mV^2 | sf_hot refsel=2, mean of 10 samples | missed, array extracted (stretch) |
-| Reads at 60 mV with 100 mVpp VDD ripple synchronous with CLK | at most 0 bits | 0 bits | tt refsel=3 | met, array extracted |
-| Reads at 60 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 0 bits | tt refsel=3 | met, array extracted |
-| Peak kickback on VREF at the farthest column | at most 10 mV | 9.2641 mV | ff_hot refsel=3 | met, array extracted |
-| First read after PD falls complete | at most 400 ns | 96.482 ns | ss_cold refsel=3 | met, array extracted |
-| First read after PD falls correct | at most 0 bits | 0 bits | tt refsel=3 | met, array extracted |
-| READY rises only after VREF has settled (within 2 mV) | at most 2 mV | 0.1098 mV | sf_hot refsel=3 | met, array extracted |
-| Power-down current at 105 C | at most 5 uA | 4.8857 uA | ff_hot temp=105 | met, array extracted |
-| VREF parked at ground while PD is high | at most 5 mV | 0.025858 mV | ss_cold temp=105 | met, array extracted |
-| DOUT held at 0 while PD is high | at most 0 bits | 0 bits | tt temp=105 | met, array extracted |
-| Active power, all columns reading 10 kOhm cells at the 0.2 V tap | at most 1.1 mW | 1.0918 mW | tt refsel=1 | met, array extracted |
-| Model wake-up time against the transistors at the same corner | at most 10 % |  |  | not measured |
-| Stretch: read yield over 10,000 columns at 60 mV, from the modelled offset distribution | reported |  |  | not measured (stretch) |
-| Sequencer's self-checking bench around the model | at most 0 checks |  |  | not measured |
-| Sequencer reset test in Icarus, unknown outputs | at most 0 outputs |  |  | not measured |
-| Sequencer routed with no violation | at most 0 violations |  |  | not measured |
-| Sequencer setup slack, worst of slow and fast | at least 0 ns |  |  | not measured |
-| Sequencer hold slack, worst of slow and fast | at least 0 ns |  |  | not measured |
-| Sense-amplifier array area, reported only | reported | 8877.7 um2 | the bounding box of sa_array | measured, extracted |
-| DOUT transitions outside SAE | at most 0 transitions | 0 transitions | tt refsel=0 | met, array extracted |
-| Power-down current with CLK running, less that with CLK stopped | at most 0.5 uA | 0.17785 uA | ff_hot temp=105 | met, array extracted |
-| READY after PD falls with WAKE = 0 | at most 100 ns | 85.641 ns | ss_cold refsel=3 | met, array extracted |
-| Input-device current 100 ps after SAE, column bench | at least 5 uA | 13.045 uA | ss_cold refsel=3 | met, schematic |
-| Column bench reads a 1 and a 0 at 60 mV | at most 0 bits | 0 bits | tt refsel=0 | met, schematic |
-| BLS against a 0.61 V bitline at the end of C2, refsel 3 | at most 5 mV | 3.8169 mV | ss_cold | met, schematic |
-| Worst tap of the VREF ladder against its ratio of VDD, with mismatch | at most 2 mV | 0.67294 mV | tt sample 9 | met, schematic |
-| Smallest break-before-make gap of the phase lines | at least 100 ps | 108.24 ps | fs_cold | met, array extracted |
-| EN to VREF within 2 mV at the 5/12 tap | at most 150 ns | 21.74 ns | ff_hot | met, schematic |
-| EN and BOOST to VREF within 2 mV, worst of four 37 MHz ripple phases at BOOST fall | at most 80 ns | 71.622 ns | ss_cold | met, schematic |
-| Peak VREF deviation with 100 mVpp at 37 MHz on VDD, 5/12 tap | at most 6 mV | 5.1538 mV | ff_hot | met, schematic |
-| Reads at 15 mV with 100 mVpp VDD ripple synchronous with CLK | at most 0 bits | 0 bits | ss_cold dv_mv=15 refsel=3 | met, array extracted |
-| Reads at 15 mV with 100 mVpp VDD ripple at 37 MHz | at most 0 bits | 33 bits | ss_cold dv_mv=15 refsel=3 | missed, array extracted |
+| Reads of a written pattern at typical | 0 bits | 0 bits | tt | met, extracted |
+| Reads at 60 mV from VREF, all columns | 0 bits | 0 bits | every corner | met, extracted |
+| Latch resolution after SAE at 60 mV | 1.5 ns | 1.337 ns | ss_cold tap 3 | met, extracted |
+| CLK edge to DOUT valid | 10 ns | 9.41 ns | ss_cold tap 3 | met, extracted |
+| Offset sigma squared, no trim | 144 mV^2 | 108.1 mV^2 | sf_hot tap 3 | met, extracted |
+| Stretch: offset sigma squared | 64 mV^2 | 108.1 mV^2 | sf_hot tap 3 | missed, extracted (stretch) |
+| Reads at 60 mV, ripple locked to CLK | 0 bits | 0 bits | every corner | met, extracted |
+| Reads at 60 mV, ripple at 37 MHz | 0 bits | 0 bits | every corner | met, extracted |
+| Peak kickback at the far column | 10 mV | 9.13 mV | ff_hot tap 3 | met, extracted |
+| First read after PD falls, complete | 400 ns | 96.4 ns | ss_cold | met, extracted |
+| First read after PD falls, correct | 0 bits | 0 bits | every corner | met, extracted |
+| VREF error at READY | 2 mV | 0.117 mV | sf_hot | met, extracted |
+| Power-down current at 105 C | 5 uA | 4.92 uA | ff_hot | met, extracted |
+| VREF parked while PD is high | 5 mV | 0.025 mV | ss_cold | met, extracted |
+| DOUT at 0 while PD is high | 0 bits | 0 bits | every corner | met, extracted |
+| Active power at the 0.2 V tap | 1.1 mW | 1.039 mW | tt | met, extracted |
+| Model wake time against the transistors | 10 % | 1.86 % | ss_cold | met, model |
+| Stretch: read yield over 10,000 columns | reported | 100 % | every corner | measured, model (stretch) |
+| Sequencer bench around the model | 0 checks | 0 of 1928 | | met, RTL |
+| Sequencer reset test, unknown outputs | 0 | 0 | | met, netlist |
+| Sequencer routing violations | 0 | 0 | | met, flow |
+| Sequencer setup slack | 0 ns | 0.061 ns | slow | met, flow |
+| Sequencer hold slack | 0 ns | 0.050 ns | fast | met, flow |
+| Array area | reported | 8878 um2 | | measured, layout |
+| DOUT transitions outside SAE | 0 | 0 | every corner | met, extracted |
+| PD current with CLK running, above CLK stopped | 0.5 uA | 0.176 uA | ff_hot | met, extracted |
+| READY after PD falls, WAKE = 0 | 100 ns | 85.8 ns | ss_cold | met, extracted |
+| Input-device current 100 ps after SAE | 5 uA | 13.0 uA | ss_cold | met, schematic |
+| One column reads a 1 and a 0 | 0 bits | 0 bits | every corner | met, schematic |
+| BLS against a 0.61 V bitline | 5 mV | 3.82 mV | ss_cold | met, schematic |
+| Ladder tap against its ratio, mismatch | 2 mV | 0.673 mV | tt | met, schematic |
+| Break-before-make gap of the phase lines | 100 ps | 142.7 ps | fs_cold | met, extracted |
+| EN to VREF within 2 mV | 150 ns | 21.7 ns | ff_hot | met, schematic |
+| EN and BOOST to VREF within 2 mV, ripple | 80 ns | 71.6 ns | ss_cold | met, schematic |
+| VREF deviation with ripple at 37 MHz | 6 mV | 5.15 mV | ff_hot | met, schematic |
+| Reads at 15 mV, ripple locked to CLK | 0 bits | 0 bits | ss_cold tap 3 | met, extracted |
+| Reads at 15 mV, ripple at 37 MHz | 0 bits | 27 bits | ss_cold tap 3 | missed, extracted |
+| Array alone, two reads with source phases | 0 bits | 0 bits | tt, ss_cold, ff_hot | met, extracted |
+| Stretch: array alone, latch resolution | 0.5 ns | 0.769 ns | ss_cold tap 0 | missed, extracted (stretch) |
 
-The array's own configuration (DRC in the kit's deck, LVS, capacitance extraction and a read of
-the array alone with source phases):
+Limits are the specification's, and the rows from the array area on are the project's own.
+"Extracted" is the array as extracted from its layout, with the other blocks as transistors from
+their netlists, sa_seq as routed. "Schematic" is a block bench without the array.
 
-| Figure | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Two back-to-back reads of one pattern at 60 mV, array alone with source phases | at most 0 bits | 0 bits | tt refsel=0 | met, extracted |
-| Latch resolution after SAE on the first read, worst column, array alone | at most 0.5 ns | 0.76935 ns | ss_cold refsel=0 | missed, extracted (stretch) |
-| Sense-amplifier array area, reported only | reported | 8877.7 um2 | the bounding box of sa_array | measured, extracted |
+### Budget lines of the plan
 
-The model, the sequencer's self-checking bench, reset test and flow, and the datasheet are not
-built yet, so their rows are not measured, and they are listed in `signoff/pending`.
+Five lines of the plan's budget are not met, though the rows that they feed are.
 
-Other figures of the same run: active power 1.092 mW at tt, of which the sequencer takes 0.28 mW
-(236 uA); power-down current 4.89 uA at ff_hot and 105 C, of which the sequencer leaks 2.1 uA;
-the CLK-to-SAE delay is 0.70 to 1.29 ns over the corners (read bench); each read takes 42 to
-56 fC from VREF (q_read_fc, the last of eight reads); VREF's error at READY is at most 0.11 mV
-against the replica ladder; with 37 MHz ripple at ss_cold, refsel 3, DOUT is within 0.08 VDD of
-its final level at every sample.
+| Line | Plan | Design | Why |
+|---|---|---|---|
+| BLS node capacitance | 8 fF | about 16.5 fF | 6.5 fF of extracted wire on about 10 fF of devices |
+| Sequencer leakage in power-down | 1 uA | 2.11 uA at ff_hot, 105 C | the pd bench's share of the routed netlist; the macro meets 5 uA with 4.92 uA |
+| Ladder power | 0.12 mW | about 0.35 mW at tt | the VREF ladder was halved in resistance to hold kickback on the drawn array |
+| Charge a read takes from VREF | about 8 fC | 36 to 52 fC | read bench, extracted array |
+| CLK to phase enable | 1.2 ns | 1.22 ns at the slow corner | the flow's figure for the latest enable; the cycle is met with 0.59 ns to spare |
+
+On the schematic array a read's VREF charge splits into about 9 fC from the BIAS switches, 7 fC
+from the VREF gates, 6 fC from the diode switches and 10 fC from the 0.1 V step (vref_kick).
+Dummies on the BLS and RFS islands would cut it by about a quarter and are not drawn yet.
+`make r10` records what back-to-back 100 kOhm reads lose to the BLS node.
 
 ## CPU time
 
 The CPU time of that run, from `scripts/run_times.tcl` (each run's wall time on one thread, with
-eight runs sharing eight cores), is below. The whole CI took 1713 s on 8 cores. DRC, LVS,
-extraction and the two planted faults are not in the table and took about 40 s more.
+eight runs sharing eight cores), is below. DRC, LVS, extraction and the four planted faults are
+not in the table and took about 140 s more. The whole CI took 2195 s on 8 cores.
 
-| Bench | Runs | CPU time (s) | Longest run (s) |
+| Bench | Runs | Wall time (s) | Longest run (s) |
 |---|---|---|---|
-| column | 10 | 116 | 12 |
-| offset | 200 | 6430 | 72 |
-| pd | 5 | 554 | 113 |
-| phase_gap | 5 | 124 | 26 |
-| power | 1 | 98 | 98 |
-| read | 10 | 1778 | 185 |
-| ripple_37mhz | 6 | 1256 | 224 |
-| ripple_sync | 6 | 618 | 108 |
-| switch | 5 | 10 | 3 |
-| vref_ratio | 10 | 7 | 1 |
-| vref_settle | 5 | 103 | 23 |
-| wake | 5 | 795 | 181 |
-| array_read | 6 | 189 | 33 |
-| total | 274 | 12078 | 224 |
+| column | 10 | 275 | 34 |
+| model | 5 | 1340 | 279 |
+| offset | 200 | 4437 | 34 |
+| pd | 5 | 1087 | 245 |
+| phase_gap | 5 | 815 | 179 |
+| power | 1 | 182 | 182 |
+| read | 10 | 1590 | 172 |
+| ripple_37mhz | 6 | 1511 | 311 |
+| ripple_sync | 6 | 650 | 139 |
+| seq_bench | 1 | 1 | 1 |
+| seq_flow | 1 | 151 | 151 |
+| seq_reset | 1 | 0 | 0 |
+| switch | 5 | 22 | 6 |
+| vref_ratio | 10 | 12 | 2 |
+| vref_settle | 5 | 178 | 40 |
+| wake | 5 | 1534 | 352 |
+| array_read | 6 | 806 | 139 |
+| total | 282 | 14591 | 352 |
 
-The total of 12,078 CPU-s is 78 CPU-s (0.7%) over the budget of 12,000 CPU-s. The same benches
-added up to 12,360 CPU-s on commit 59bca98, and to 11,446 CPU-s in a second clean-clone run of
-commit 1c14744 (the same circuits, no shared folder beside it, every figure identical), so the
-total moves by several percent from run to run. At two runs at a time on a two-core machine
-12,078 CPU-s is about 100 minutes. Runs sharing the cores take
-longer than alone: one offset run at tt took 17 s alone against 32 s in CI. The levers taken so
-far, each measured with one bench at one corner, are these.
-
-| Lever | Measured | Effect |
-|---|---|---|
-| Trapezoidal integration | read bench at tt, 68539fe: 502 s a run with gear, 386 s with trap, figures within 2% (kickback within 8%) | about -23% on every bench |
-| Boost window, N_MIN 16 to 8 | wake bench at WAKE = 0: READY 85.6 ns after PD falls against 165 ns | about 90 ns less in every whole-macro run |
-| Wake rows at the floor | wake bench now runs at WAKE = 0 and the two repeated rows went | 5 whole-macro runs fewer |
-| pd bench: one read, 8-period windows | 176 ns simulated against 326 ns, boost included | about -45% |
-| offset: no lead-in, stop at the cycle's end | 10 ns a read against 13.5 ns | about -25% |
-| Whole-macro benches start awake | read bench at tt: 203 s a run against 356 s from the wake | about -43% on the read bench; the ripple, pd and power benches start awake too |
-| offset: five reads in one transient | tried and dropped: VREF's droop from read to read moved the trip points (doc/failures.md) | none |
-
-The offset bench is over half of the total. Of one offset run alone at tt (17 s), parsing takes
-1.4 s and each of the five approximation reads about 3.1 s, of which 0.4 s is its own operating
-point; starting the five reads from one operating point is the next lever, worth about a tenth
-of that bench. Two benches keep a 50 ps step limit, since the trapezoidal method stopped on
-'timestep too small' with a looser one (pd at fs_cold, power at tt).
-
-`make r10` (twenty back-to-back reads at ss_cold, refsel 3, no bench driver) was last run on the
-schematic of 32b4fad, before the array was drawn. BLS - VREF 20 ps before each isolation opening lay
-between -81.5 and -77.2 mV on both the 100 kOhm column and the 10 kOhm column beside it, within
-0.2 mV of each other, for a bitline 60 mV below VREF, so no loss from read to read was seen on the
-100 kOhm cell. It has not been run on the extracted array.
+The wall times add up to 14,591 s, over the budget of 12,000 CPU-s, but they are not CPU time.
+The run of e0fe36d, one commit earlier with nearly the same circuits, added up to 11,358 s, and
+the benches that did not change between the two took more than four times as long in the second
+(array_read 187 against 806 s), so the machine was shared with other work during it. `.ci/run`
+now also prints the CPU time of every process that it waited for, which load does not inflate.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| CLK | in | 400 MHz read clock |
-| RD | in | read request, sampled on rising CLK edges while READY is high; held high, reads run back to back |
-| PD | in | power-down and reset, asynchronous; must be high at power-up |
-| WAKE[5:0] | in | wake count in units of four periods; READY rises max(WAKE, 8) x 4 periods after the code load, which comes two periods after PD falls |
-| REFSEL[1:0] | in | VREF tap: 0, 1, 2, 3 give 1/12, 2/12, 3/12 and 5/12 of VDD (0.1, 0.2, 0.3 and 0.5 V at 1.2 V) |
-| BL[7:0] | in | bitlines, never driven by the macro; each is joined to its column only in C2B |
-| DOUT[7:0] | out | read data, 1 when BL is above VREF; valid at the end of the 10 ns read cycle and held until the next SAE; 0 in power-down |
-| READY | out | high once VREF has settled; low in power-down and after a REFSEL change until the count has run again |
-| VDD, VSS | supply | 1.08 to 1.32 V |
-
-The datasheet code for WAKE is 8, the floor N_MIN, which gives READY about 86 ns after PD falls.
-Any code below 8 gives the floor, so READY never rises before VREF has settled.
+The pins, operating conditions and timing are in the datasheet. The WAKE code of its figures is
+0, which gives the floor of N_MIN = 8 and READY about 86 ns after PD falls. Any code below 8
+gives the floor, so READY never rises before VREF has settled.
 
 ## Commands
 
