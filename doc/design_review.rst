@@ -214,9 +214,9 @@ Review of the first landing
      - high
      - Boost window, wake rows at the floor, a shorter pd bench, offset reads without lead-in
        and with an early stop, trapezoidal integration.
-     - README's CPU table from scripts/run_times.tcl.
-     - runs; the CI run of 288683f added up to 14,591 s of wall time on a shared machine, and
-       that of e0fe36d, one commit earlier, to 11,358 s; CI now also prints its CPU time
+     - README's CPU table from scripts/run_times.tcl, and CI's own CPU time.
+     - runs; 10,830 CPU-s in the CI run of 4e9a659 (bash's times at the end of .ci/run), within
+       the 12,000 CPU-s budget
 
 Review of the boost window
 --------------------------

@@ -16,8 +16,8 @@ file mkdir $scratch
 proc copy {name} {
     set copy [file join $::scratch $name]
     foreach path {rtl/sa_seq.sv model/sa_macro_model.sv model/default.params tests/seq_bench.sv
-                  tests/seq_reset.sv scripts/seq_bench.tcl scripts/seq_reset.tcl build/sa_seq.v
-                  tests/cases/fault_ready_refsel.patch} {
+                  tests/seq_reset.sv scripts/seq_bench.tcl scripts/seq_reset.tcl scripts/icarus_run.tcl
+                  build/sa_seq.v tests/cases/fault_ready_refsel.patch} {
         file mkdir [file dirname [file join $copy $path]]
         file copy [file join $::root $path] [file join $copy $path]
     }

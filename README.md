@@ -51,13 +51,14 @@ the model's wake time with the transistors'.
 
 Every figure comes from one run of `.ci/run` on a clean clone of commit 288683f, with nothing
 beside it. It ended SIGNOFF OPEN for signoff/senseamp.toml, with the one failing row standing in
-`signoff/pending`, and SIGNOFF PASS for signoff/sa_array.toml. The datasheet
+`signoff/pending`, and SIGNOFF PASS for signoff/sa_array.toml. A second run, of commit 4e9a659,
+ended the same way with every figure identical. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) gives every figure with its limit, its worst corner and
 whether it comes from the model, a schematic or the extracted array, and its plots.
 
-Every row of the specification that has a bench is met on the extracted array, apart from the
-stretch goal of 8 mV offset sigma. The worst offset sigma is 10.4 mV (108.1 mV^2 at sf_hot,
-tap 3). The tightest rows are power-down current (4.92 uA against 5 uA at ff_hot and 105 C),
+Every row of the specification is met, on the extracted array wherever a bench includes the
+array, apart from the stretch goal of 8 mV offset sigma. The worst offset sigma is 10.4 mV
+(108.1 mV^2 at sf_hot, tap 3). The tightest rows are power-down current (4.92 uA against 5 uA at ff_hot and 105 C),
 kickback (9.13 mV against 10 mV), the cycle at ss_cold (9.41 ns against 10 ns) and active power
 (1.039 mW against 1.1 mW). The model's wake time is within 1.9% of the transistors' at every
 corner, and the sequencer meets its bench, its reset test and the flow's rows. One row of the
@@ -129,36 +130,61 @@ Dummies on the BLS and RFS islands would cut it by about a quarter and are not d
 
 ## CPU time
 
-The CPU time of that run, from `scripts/run_times.tcl` (each run's wall time on one thread, with
-eight runs sharing eight cores), is below. DRC, LVS, extraction and the four planted faults are
-not in the table and took about 140 s more. The whole CI took 2195 s on 8 cores.
+In a second clean-clone run, of commit 4e9a659, which gave every figure of the run of 288683f
+again, the processes of CI used 10,830 CPU-s (10,752 s user and 78 s system, bash's `times` at
+the end of `.ci/run`). That is within the budget of 12,000 CPU-s, or about 90 minutes at two runs
+at a time on a two-core machine. The whole CI took 1899 s on 8 cores.
+
+The table gives each bench's runs in that run from `scripts/run_times.tcl`, which adds up each
+run's wall time on one thread, with eight runs sharing eight cores. Those wall times add up to
+more than the CPU time, which points to other work on the machine during both runs: the read
+bench took 4164 s here against 1590 s in the run of 288683f, and array_read 193 s against 806 s.
+They serve to compare the benches within one run. DRC, LVS, extraction and the four planted
+faults are not in the table.
 
 | Bench | Runs | Wall time (s) | Longest run (s) |
 |---|---|---|---|
-| column | 10 | 275 | 34 |
-| model | 5 | 1340 | 279 |
-| offset | 200 | 4437 | 34 |
-| pd | 5 | 1087 | 245 |
-| phase_gap | 5 | 815 | 179 |
-| power | 1 | 182 | 182 |
-| read | 10 | 1590 | 172 |
-| ripple_37mhz | 6 | 1511 | 311 |
-| ripple_sync | 6 | 650 | 139 |
-| seq_bench | 1 | 1 | 1 |
-| seq_flow | 1 | 151 | 151 |
+| column | 10 | 105 | 12 |
+| model | 5 | 510 | 105 |
+| offset | 200 | 4402 | 45 |
+| pd | 5 | 450 | 93 |
+| phase_gap | 5 | 354 | 77 |
+| power | 1 | 81 | 81 |
+| read | 10 | 4164 | 485 |
+| ripple_37mhz | 6 | 1056 | 188 |
+| ripple_sync | 6 | 522 | 90 |
+| seq_bench | 1 | 0 | 0 |
+| seq_flow | 1 | 50 | 50 |
 | seq_reset | 1 | 0 | 0 |
-| switch | 5 | 22 | 6 |
-| vref_ratio | 10 | 12 | 2 |
-| vref_settle | 5 | 178 | 40 |
-| wake | 5 | 1534 | 352 |
-| array_read | 6 | 806 | 139 |
-| total | 282 | 14591 | 352 |
+| switch | 5 | 9 | 3 |
+| vref_ratio | 10 | 5 | 1 |
+| vref_settle | 5 | 86 | 18 |
+| wake | 5 | 782 | 168 |
+| array_read | 6 | 193 | 33 |
+| total | 282 | 12769 | 485 |
 
-The wall times add up to 14,591 s, over the budget of 12,000 CPU-s, but they are not CPU time.
-The run of e0fe36d, one commit earlier with nearly the same circuits, added up to 11,358 s, and
-the benches that did not change between the two took more than four times as long in the second
-(array_read 187 against 806 s), so the machine was shared with other work during it. `.ci/run`
-now also prints the CPU time of every process that it waited for, which load does not inflate.
+The levers taken so far, each measured with one bench at one corner, are these.
+
+| Lever | Measured | Effect |
+|---|---|---|
+| Trapezoidal integration | read bench at tt, 68539fe: 502 s a run with gear, 386 s with trap, figures within 2% (kickback within 8%) | about -23% on every bench |
+| Boost window, N_MIN 16 to 8 | wake bench at WAKE = 0: READY 85.6 ns after PD falls against 165 ns | about 90 ns less in every whole-macro run |
+| Wake rows at the floor | wake bench now runs at WAKE = 0 and the two repeated rows went | 5 whole-macro runs fewer |
+| pd bench: one read, 8-period windows | 176 ns simulated against 326 ns, boost included | about -45% |
+| offset: no lead-in, stop at the cycle's end | 10 ns a read against 13.5 ns | about -25% |
+| Whole-macro benches start awake | read bench at tt: 203 s a run against 356 s from the wake | about -43% on the read bench; the ripple, pd and power benches start awake too |
+| offset: a read ends 8.25 or 9 ns into it once every latch has resolved, and the operating point goes straight to gmin stepping | the same trip points in 46 runs | about -23% on the offset bench |
+| offset: five reads in one transient | tried and dropped: VREF's droop from read to read moved the trip points (doc/failures.md) | none |
+
+Three benches keep a 50 ps step limit, since the trapezoidal method stopped on 'timestep too
+small' with a looser one (pd at fs_cold, power and wake at tt).
+
+`make r10` (twenty back-to-back reads at ss_cold, refsel 3, no bench driver) was last run on the
+schematic of 32b4fad, before the array was drawn. BLS - VREF 20 ps before each isolation opening lay
+between -81.5 and -77.2 mV on both the 100 kOhm column and the 10 kOhm column beside it, within
+0.2 mV of each other, for a bitline 60 mV below VREF, so no loss from read to read was seen on the
+100 kOhm cell. It has not been run on the extracted array.
+
 
 ## Pins
 

@@ -51,6 +51,7 @@ same: READY falls, the new code is loaded, the boost window opens and the count 
 | Supply VDD | 1.08 to 1.32 V |
 | Temperature | -40 to 105 C |
 | CLK | 400 MHz, edges of 50 ps through 50 Ohm |
+| Input drivers | as strong as an sg13g2 buf_4, since the inputs have no buffer of their own; RD and WAKE are timed as outputs of a register on the same clock, valid at most 1 ns after its edge |
 | Bitline source | a cell of 10 or 100 kOhm behind an sg13_lv access device, with 200 fF of bitline |
 | Bitline difference from VREF for a correct read | 60 mV |
 | VREF | 0.1, 0.2, 0.3 or 0.5 V at 1.2 V (ratiometric to VDD) |
