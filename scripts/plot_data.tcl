@@ -2,6 +2,7 @@
 # Data files for the datasheet's plots, from a sign-off run's spec folder: plot_data.tcl SPEC OUT
 
 package require csv
+source [file join [file dirname [file normalize [info script]]] read_figures.tcl]
 
 namespace eval plotdata {
     variable corners {tt ss_cold ff_hot sf_hot fs_cold}
@@ -64,26 +65,18 @@ proc plotdata::offset_sigma {values} {
 
 # Named columns of a wrdata file, with time in ns from origin (seconds)
 proc plotdata::columns {path names origin} {
-    set lines [split [string trim [slurp $path]] \n]
-    set header [lindex $lines 0]
-    set indices {}
+    set data [readfig::load $path]
+    set vectors {}
     foreach name [concat time $names] {
-        set index [lsearch -exact $header $name]
-        if {$index < 0} {
+        if {![dict exists $data $name]} {
             error "$path: no column $name"
         }
-        lappend indices $index
+        lappend vectors [dict get $data $name]
     }
     set text "# time (ns)  [join $names]; from [file tail $path]\n"
-    foreach line [lrange $lines 1 end] {
-        set values {}
-        foreach index $indices {
-            set value [lindex $line $index]
-            if {![string is double -strict $value]} {
-                error "$path: '$value' is not a number"
-            }
-            lappend values $value
-        }
+    set count [llength [lindex $vectors 0]]
+    for {set index 0} {$index < $count} {incr index} {
+        set values [lmap vector $vectors {lindex $vector $index}]
         set values [lreplace $values 0 0 [expr {([lindex $values 0] - $origin) * 1e9}]]
         append text [join $values] \n
     }
