@@ -133,7 +133,10 @@ Dummies on the BLS and RFS islands would cut it by about a quarter and are not d
 In a second clean-clone run, of commit 4e9a659, which gave every figure of the run of 288683f
 again, the processes of CI used 10,830 CPU-s (10,752 s user and 78 s system, bash's `times` at
 the end of `.ci/run`). That is within the budget of 12,000 CPU-s, or about 90 minutes at two runs
-at a time on a two-core machine. The whole CI took 1899 s on 8 cores.
+at a time on a two-core machine. The whole CI took 1899 s on 8 cores. The same measure gave
+11,242 CPU-s for commit 7424819 and 14,107 CPU-s in a later run of that commit with a copy of the
+shared folder beside the clone, so on this machine CPU time moves by some 30% from run to run and
+the budget is not met with margin.
 
 The table gives each bench's runs in that run from `scripts/run_times.tcl`, which adds up each
 run's wall time on one thread, with eight runs sharing eight cores. Those wall times add up to
