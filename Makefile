@@ -33,8 +33,8 @@ build/sa_seq_awake.ic: build/sa_seq_routed.sp scripts/gen_awake_ic.tcl
 cells/sa_array.sp: scripts/gen_sa_array.tcl
 	tclsh scripts/gen_sa_array.tcl $@
 
-# main job: the read bench at typical
-read: all
+# main job: the read bench at typical, on the extracted array
+read: all layout
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
 # script and logic tests, the own layout rules, the whole sign-off as CI runs it, and the
