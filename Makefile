@@ -5,7 +5,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CONFIG := signoff/senseamp.toml
 export TMPDIR := /tmp
 
-.PHONY: all read test tests rules signoff plots r10 clean
+.PHONY: all read test tests rules signoff plots terminal-areas r10 clean
 
 all: build/sa_seq.sp build/sa_seq_routed.sp build/sa_seq_awake.ic cells/sa_array.sp
 
@@ -38,8 +38,8 @@ read: all
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
 # script and logic tests, the own layout rules, the whole sign-off as CI runs it, and the
-# datasheet's plots from that run
-test: tests rules signoff plots
+# datasheet's plots from that run, and last the junction areas of the extracted array
+test: tests rules signoff plots terminal-areas
 
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELL_MODELS := $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
@@ -72,6 +72,11 @@ rules: build/layout/sa_array_flat.mag
 
 build/layout/sa_array_flat.mag: build/layout/sa_array.mag layout/flatten.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/flatten.tcl sa_array < /dev/null
+
+# junction areas and perimeters of the extracted array against its drawn diffusions
+terminal-areas: all layout
+	$(SIGNOFF) extract signoff/sa_array.toml sa_array
+	tclsh scripts/terminal_areas.tcl build/extracted/sa_array.spice
 
 # twenty back-to-back reads of a 100 kOhm column beside a 10 kOhm one at ss_cold
 r10: all
