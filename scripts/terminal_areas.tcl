@@ -4,7 +4,7 @@
 #   tclsh scripts/terminal_areas.tcl build/extracted/sa_array.spice
 
 namespace eval terminals {
-    # A terminal holds at most ng/2+1 diffusions, each w/ng wide and at most 0.38 um long (0.34 um at a row end), plus 10%
+    # A terminal holds at most ng/2+1 diffusions, each w/ng wide and 0.38 um long (0.34 um at the ends), plus 10%
     variable longest_um 0.38
     variable margin 1.10
 
@@ -132,8 +132,8 @@ proc terminals::check {path} {
         }
         set ng [expr {int(round($ng))}]
 
-        # A device with every terminal on one net loads nothing, and Magic gives the first such
-        # device on a net the net's whole Metal1 as its source. These are the shorted dummies.
+        # Shorted dummies are left out. Their junctions lie between a net and itself, and Magic
+        # gives the first of them on a net that net's whole Metal1 as its source.
         if {[llength [lsort -unique $nodes]] == 1} {
             incr shorted
             continue
