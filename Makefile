@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 CONFIG := signoff/senseamp.toml
+ARRAY_PEX := build/layout/sa_array_pex.spice
 export TMPDIR := /tmp
 
 .PHONY: all read test tests rules signoff plots terminal-areas r10 clean
@@ -34,12 +35,12 @@ cells/sa_array.sp: scripts/gen_sa_array.tcl
 	tclsh scripts/gen_sa_array.tcl $@
 
 # main job: the read bench at typical, on the extracted array
-read: all layout
+read: all $(ARRAY_PEX)
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
-# script and logic tests, the own layout rules, the whole sign-off as CI runs it, and the
-# datasheet's plots from that run, and last the junction areas of the extracted array
-test: tests rules signoff plots terminal-areas
+# script and logic tests, the own layout rules and junction check, the whole sign-off as CI runs
+# it, and the # datasheet's plots from that run
+test: tests rules terminal-areas signoff plots
 
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELL_MODELS := $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
@@ -52,7 +53,7 @@ tests: all
 	vvp -n build/sa_seq_gate_tb.vvp
 
 # every configuration in signoff/, each judged by its last line
-signoff: all layout
+signoff: all layout $(ARRAY_PEX)
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	$(SIGNOFF) run signoff/sa_array.toml | tee build/sa_array_signoff.log
 	@tail -n 1 build/signoff.log | grep -q -e '^SIGNOFF PASS' -e '^SIGNOFF OPEN'
@@ -74,12 +75,11 @@ build/layout/sa_array_flat.mag: build/layout/sa_array.mag layout/flatten.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/flatten.tcl sa_array < /dev/null
 
 # junction areas and perimeters of the extracted array against its drawn diffusions
-terminal-areas: all layout
-	$(SIGNOFF) extract signoff/sa_array.toml sa_array
-	tclsh scripts/terminal_areas.tcl build/extracted/sa_array.spice
+terminal-areas: $(ARRAY_PEX)
+	tclsh scripts/terminal_areas.tcl $(ARRAY_PEX)
 
 # twenty back-to-back reads of a 100 kOhm column beside a 10 kOhm one at ss_cold
-r10: all
+r10: all $(ARRAY_PEX)
 	$(SIGNOFF) sim $(CONFIG) r10 --corner ss_cold
 
 clean:

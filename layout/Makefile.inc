@@ -16,9 +16,15 @@ build/layout/sa_array.mag: layout/sa_array.tcl layout/sa_array_draw.tcl
 	test -s build/layout/sa_array.mag && test -s build/layout/sa_array.gds
 	grep '^sa_array:' build/layout.log
 
+# The netlist that every bench simulates: Magic's extraction, through the sign-off command, with
+# drawn junctions on the devices whose source and drain share a net
+$(ARRAY_PEX): build/layout/sa_array.mag cells/sa_array.sp signoff/sa_array.toml scripts/drawn_junctions.tcl
+	$(SIGNOFF) extract signoff/sa_array.toml sa_array -D array_netlist= --to build/layout/magic
+	tclsh scripts/drawn_junctions.tcl build/layout/magic/sa_array.spice $@
+
 layout-picture: layout layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/sa_array.gds doc/sa_array_layout.png
 
-layout-signoff: layout
+layout-signoff: layout $(ARRAY_PEX)
 	$(SIGNOFF) run signoff/sa_array.toml | tee build/sa_array_signoff.log
 	@tail -n 1 build/sa_array_signoff.log | grep -q -e '^SIGNOFF PASS' -e '^SIGNOFF OPEN'
