@@ -1,7 +1,8 @@
 // The sequencer powers up the VREF ladder when PD falls and raises READY once the reference has had
 // max(WAKE, N_MIN) x 4 clock periods to settle, restarting that count whenever REFSEL changes. Each
-// restart also raises BOOST for the first BOOST_PERIODS periods, so that the boost ladder brings
-// VREF and VBIAS most of the way before the main ladder settles the rest.
+// code load also raises BOOST for the first BOOST_PERIODS periods, so that the boost ladder brings
+// VREF and VBIAS most of the way before the main ladder settles the rest. A REFSEL change drops
+// READY at once but loads the new code only after the last read that READY accepted has ended.
 // A read starts on the rising CLK edge that samples RD high while READY is high, and its phases come
 // from two rising-edge flops and four falling-edge ones, so every enable is a flop or a gate with
 // a single moving input. PD stops the clock at the pin and resets everything at once.
@@ -35,7 +36,7 @@ module sa_seq (
   logic pd_n, release_meta, released, reset_n;
   logic [1:0] refsel_meta, refsel_sync;
   logic [3:0] select;
-  logic change, gate_enable;
+  logic change, load, gate_enable;
   logic [5:0] wake_count;
   logic [7:0] count;
   logic ready;
@@ -90,19 +91,24 @@ module sa_seq (
 
   // Code in use
   // The one-hot code register leaves reset empty, so the first edge after the release sees a
-  // change and loads the code and the count like any later REFSEL change. It needs no load
-  // enable because without a change it already holds the decoded code.
+  // change and loads the code like any later REFSEL change.
+  // A new code must never reach VSEL or BOOST inside a read. READY falls on the first edge that
+  // sees the change, and a read may still start on that very edge, since RD saw READY high. So
+  // the load waits for an edge with READY already low and no read left, counting the edge that
+  // ends SAE as part of the read. Without a change the load rewrites the same code.
   assign change = ~select[refsel_sync];
+  assign load = ~ready & ~(first | read_busy | late);
   assign gate_enable = change | ~ready | (refsel_meta != refsel_sync);
 
   always_ff @(posedge clock_gated or negedge reset_n)
     if (!reset_n) select <= 4'b0000;
-    else select <= 4'b0001 << refsel_sync;
+    else if (load) select <= 4'b0001 << refsel_sync;
 
   // Wake count
   // It needs no enable of its own, since its clock runs only while READY is low or around a
-  // change. On the edge that moves the second REFSEL stage it may step below zero, but the
-  // change on the next edge loads it again.
+  // change. It restarts on every edge that sees a change, the load edge among them, and may
+  // step below zero on the edge that moves the second REFSEL stage. A change that REFSEL takes
+  // back before the load still runs the whole count from its last edge, with VREF never moved.
   assign wake_count = (WAKE > N_MIN) ? WAKE : 6'(N_MIN);
 
   always_ff @(posedge clock_gated or negedge reset_n)
@@ -117,7 +123,7 @@ module sa_seq (
     if (!reset_n) begin
       boost <= 1'b0;
       boost_left <= 3'd0;
-    end else if (change) begin
+    end else if (change & load) begin
       boost <= 1'b1;
       boost_left <= 3'(BOOST_PERIODS - 1);
     end else if (boost_left != 3'd0) boost_left <= boost_left - 3'd1;
@@ -133,7 +139,9 @@ module sa_seq (
   // first is high in a read's first period and late in its last two. start and late take
   // read_busy from the falling edge half a period back, so no flop has to mark the second
   // and third periods, and the next read can start on the fourth edge, back to back.
-  assign start = RD & ready & ~change & ~read_busy;
+  // start has no term in change, so every edge that sees RD and READY high outside a read
+  // starts one, also the edge on which READY falls.
+  assign start = RD & ready & ~read_busy;
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin

@@ -153,7 +153,7 @@ module sa_seq_tb;
   endtask
 
   initial begin
-    int load_edge;
+    int load_edge, first_load;
 
     // Power-down with the clock running
     // PD is raised just after time 0, so that the RTL sees its edge.
@@ -189,20 +189,22 @@ module sa_seq_tb;
     expect_reads(3, "back to back");
 
     // REFSEL change while READY is high and a read is in flight
+    // READY falls on the third edge, and the code waits for the edge after the one ending SAE.
     @(negedge CLK);
     RD = 1'b1;
     @(posedge CLK);
     #(T / 4);
     check(phases === phase(0), "change during read: read started");
     REFSEL = 2'd1;
-    load_edge = edges + 3;
+    load_edge = edges + 5;
     for (int h = 1; h < 8; h++) begin
       #(T / 2);
       check(phases === phase(h), $sformatf("change during read: half period %0d enables %b", h,
                                            phases));
     end
     check(READY === 1'b0, "change during read: READY low");
-    check(VSEL === 4'b0010 && BSEL === 4'b0010, "change during read: VSEL follows");
+    check(VSEL === 4'b0100 && BSEL === 4'b0100 && BOOST === 1'b0,
+          "change during read: VSEL and BOOST held");
     expect_ready(load_edge, 20, "change during read");
     @(posedge CLK);
     #(T / 4);
@@ -211,9 +213,10 @@ module sa_seq_tb;
     repeat (5) @(posedge CLK);
 
     // REFSEL changes twice while READY is low
+    // With READY high the load comes one edge after READY falls, with READY low on that edge.
     @(negedge CLK);
     REFSEL = 2'd3;
-    load_edge = edges + 3;
+    load_edge = edges + 4;
     repeat (4) @(posedge CLK);
     #(T / 4);
     check(READY === 1'b0 && VSEL === 4'b1000, "first change: VSEL 3, READY low");
@@ -230,11 +233,11 @@ module sa_seq_tb;
     // A change inside the boost window reopens it
     @(negedge CLK);
     REFSEL = 2'd2;
-    load_edge = edges + 3;
+    first_load = edges + 4;
     repeat (6) begin
       @(posedge CLK);
       #(T / 4);
-      check_boost(load_edge, "change in window, first");
+      check_boost(first_load, "change in window, first");
     end
     @(negedge CLK);
     REFSEL = 2'd1;
@@ -242,7 +245,7 @@ module sa_seq_tb;
     repeat (3) begin
       @(posedge CLK);
       #(T / 4);
-      check_boost(load_edge - 6, "change in window, old window");
+      check_boost(first_load, "change in window, old window");
     end
     check(VSEL === 4'b0010, "change in window: second code loaded");
     expect_ready(load_edge, 20, "change in window");
