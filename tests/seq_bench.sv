@@ -66,6 +66,7 @@ module seq_bench;
     edges++;
     ready_at_edge = ready_before;
     rd_at_edge = rd_before;
+    accept_edge();
   end
 
   always @(negedge CLK) begin
@@ -138,6 +139,69 @@ module seq_bench;
   always @(DOUT) if (PD !== 1'bx)
     check(model.SAE_EN === 1'b1 || model.LATRST === 1'b1,
           $sformatf("DOUT moved to %b outside SAE", DOUT));
+
+  function automatic int tap_of(input logic [3:0] select);
+    case (select)
+      4'b0001: return 0;
+      4'b0010: return 1;
+      4'b0100: return 2;
+      4'b1000: return 3;
+      default: return -1;
+    endcase
+  endfunction
+
+  // Accepted reads
+  // Every edge that sees RD and READY high, four or more edges after the last read started,
+  // must start a read. The read keeps VSEL and BOOST from that edge through the edge that ends
+  // its SAE. With own_bitlines set, the bench drives each such read with a pattern about the
+  // tap selected at its edge and checks its DOUT at the end of the cycle.
+  int accepted = 0, last_accept = -100, read_end = -100;
+  bit own_bitlines = 1'b0;
+  integer read_seed = 11;
+
+  task automatic follow_read(input int edge_index, input int tap);
+    realtime start = $realtime;
+    logic [7:0] pattern = $random(read_seed);
+    bit drive = own_bitlines;
+    int pulses = sae_pulses;
+    if (drive) begin
+      #0.3;
+      foreach (BL[i]) BL[i] = model.v_tap[tap] + (pattern[i] ? SIGNAL : -SIGNAL);
+    end
+    #(start + 0.75 * T - $realtime);
+    if (PD !== 1'b0) return;
+    check(decode(phases) == C1, $sformatf("RD edge %0d saw READY high and started no read",
+                                          edge_index));
+    if (!drive) return;
+    #(start + 4 * T + 0.01 - $realtime);
+    if (PD !== 1'b0) return;
+    check(sae_pulses == pulses + 1 && magnitude(sae_rise - start - 2.5 * T) < 0.01,
+          $sformatf("read of edge %0d has no SAE at 6.25 ns", edge_index));
+    check(DOUT === pattern, $sformatf("read of edge %0d at tap %0d: DOUT %b, expected %b",
+                                      edge_index, tap, DOUT, pattern));
+  endtask
+
+  task automatic accept_edge();
+    if (PD === 1'b0 && rd_at_edge === 1'b1 && ready_at_edge === 1'b1 && edges >= last_accept + 4)
+    begin
+      last_accept = edges;
+      read_end = edges + 4;
+      accepted++;
+      fork
+        follow_read(edges, tap_of(model.VSEL));
+      join_none
+    end
+  endtask
+
+  always @(posedge PD) begin
+    last_accept = -100;
+    read_end = -100;
+  end
+
+  always @(model.VSEL or model.BOOST)
+    check(PD !== 1'b0 || edges > read_end,
+          $sformatf("VSEL %b BOOST %b moved inside the read of edge %0d", model.VSEL, model.BOOST,
+                    last_accept));
 
   // Power-down
   task automatic check_power_down(input string where);
@@ -249,24 +313,144 @@ module seq_bench;
   endtask
 
   // Starts a read and raises PD at a given time into it
+  // RD falls 0.1 ns after the edge, since the sequencer's flops see the edge only behind the
+  // clock gate's cells, and RD taken low in the edge's own time step would start no read.
   task automatic power_down_in_read(input realtime into, input string where);
+    realtime start;
     @(negedge CLK);
     RD = 1'b1;
     @(posedge CLK);
+    start = $realtime;
     set_bitlines(8'hFF);
+    #0.1;
     RD = 1'b0;
-    #(into);
+    #(start + into - $realtime);
     power_down(where);
   endtask
 
-  // A REFSEL change is seen on the third rising edge after it, which loads the new code
+  // A REFSEL change reaches the code in use on the third rising edge after it. With READY high
+  // that edge only clears READY, and the code follows on the next one.
   task automatic change_refsel(input int code, output int load_edge);
     @(negedge CLK);
     REFSEL = code;
-    load_edge = edges + 3;
+    load_edge = edges + ((READY === 1'b1) ? 4 : 3);
+  endtask
+
+  // REFSEL change near reads
+  // RD rises half a period ahead of its edge and stays high until a given number of reads have
+  // started, while REFSEL moves to a new code lead ns before that edge (negative leads fall
+  // inside the reads). READY must be low from the third edge that sees the new code. The code
+  // must load on the first edge that finds READY low and no read left, counting the edge that
+  // ends SAE as part of the read, and READY must then take the full count. The monitors above
+  // check each read's DOUT and that VSEL and BOOST hold through it.
+  task automatic refsel_near_reads(input int code, input realtime lead, input int reads,
+                                   input string where);
+    realtime rd_edge;
+    int target = accepted + reads;
+    logic [3:0] old_select = model.VSEL;
+    int first_edge, load_edge, expected, last_before;
+    bit ready_then;
+
+    own_bitlines = 1'b1;
+    @(posedge CLK);
+    rd_edge = $realtime + 6 * T;
+    fork
+      begin
+        #(rd_edge - T / 2 - $realtime);
+        RD = 1'b1;
+        fork
+          wait (accepted >= target);
+          #((4 * wait_units(WAKE) + 40) * T);
+        join_any
+        disable fork;
+        check(accepted == target, $sformatf("%s: %0d of %0d reads started", where,
+                                            accepted - target + reads, reads));
+        @(negedge CLK);
+        RD = 1'b0;
+      end
+      begin
+        #(rd_edge - lead - $realtime);
+        REFSEL = code;
+        first_edge = edges + 1;
+        load_edge = -1;
+        while (load_edge < 0 && edges < first_edge + 12) begin
+          @(posedge CLK);
+          if (edges == first_edge + 2) begin
+            ready_then = ready_at_edge;
+            last_before = last_accept;
+          end
+          #(T / 4);
+          if (edges >= first_edge + 2)
+            check(READY === 1'b0, $sformatf("%s: READY high at edge %0d after the change", where,
+                                            edges - first_edge));
+          if (model.VSEL !== old_select) load_edge = edges;
+          else check(model.BOOST === 1'b0, $sformatf("%s: BOOST before the load", where));
+        end
+        expected = first_edge + 2 + (ready_then ? 1 : 0);
+        if (last_before + 5 > expected) expected = last_before + 5;
+        check(load_edge == expected, $sformatf("%s: code loaded at edge %0d after the change, expected %0d",
+                                               where, load_edge - first_edge,
+                                               expected - first_edge));
+        if (load_edge < 0) load_edge = expected;
+        check_boost(load_edge, where);
+        expect_ready(load_edge, where);
+      end
+    join
+    repeat (6) @(posedge CLK);
+    #(T / 4);
+    check(decode(phases) == IDLE, $sformatf("%s: enables %b after the reads", where, phases));
+    own_bitlines = 1'b0;
+  endtask
+
+  // REFSEL taken back before its load
+  // REFSEL moves a quarter period into a read and returns one period later, so the second
+  // synchroniser stage holds the new code for one edge only. Nothing may load and BOOST must
+  // stay low, but READY must fall and take the full count from the edge that saw the change.
+  task automatic refsel_taken_back(input int code, input string where);
+    logic [3:0] old_select = model.VSEL;
+    int old_code = REFSEL;
+    int target = accepted + 2;
+    int first_edge, rise = -1;
+
+    own_bitlines = 1'b1;
+    @(negedge CLK);
+    RD = 1'b1;
+    @(posedge CLK);
+    #(T / 4);
+    REFSEL = code;
+    first_edge = edges + 1;
+    @(posedge CLK);
+    #(T / 4);
+    REFSEL = old_code;
+    while (rise < 0 && edges < first_edge + 4 * wait_units(WAKE) + 10) begin
+      @(posedge CLK);
+      #(T / 4);
+      check(model.VSEL === old_select && model.BOOST === 1'b0,
+            $sformatf("%s: VSEL %b BOOST %b at edge %0d after the change", where, model.VSEL,
+                      model.BOOST, edges - first_edge));
+      if (edges >= first_edge + 2 && READY === 1'b1) rise = edges;
+    end
+    check(rise == first_edge + 2 + 4 * wait_units(WAKE),
+          $sformatf("%s: READY at edge %0d after the change, expected %0d", where,
+                    rise - first_edge, 2 + 4 * wait_units(WAKE)));
+    fork
+      wait (accepted >= target);
+      #(10 * T);
+    join_any
+    disable fork;
+    check(accepted == target, $sformatf("%s: %0d of 2 reads started", where,
+                                        accepted - target + 2));
+    @(negedge CLK);
+    RD = 1'b0;
+    repeat (6) @(posedge CLK);
+    #(T / 4);
+    check(decode(phases) == IDLE, $sformatf("%s: enables %b after the reads", where, phases));
+    own_bitlines = 1'b0;
   endtask
 
   int wake_codes[5] = '{0, 1, N_MIN - 1, N_MIN, 63};
+  int leads[5] = '{0, 1, 2, 3, 4};
+  int codes[13] = '{3, 0, 2, 1, 3, 0, 2, 1, 3, 0, 2, 1, 3};
   realtime phase_points[6] = '{0.6, 2.5, 4.4, 5.6, 6.5, 8.0};
   string phase_names[6] = '{"PRE", "C1", "C2A", "C2B", "SAE before the latch resolves",
                             "SAE after the latch resolves"};
@@ -344,19 +528,24 @@ module seq_bench;
     expect_ready(load_edge, "change with READY high");
     expect_reads(2, "change with READY high, reads");
 
-    // REFSEL change during a read
-    // The read in flight completes in order, without a guaranteed DOUT.
-    @(negedge CLK);
-    RD = 1'b1;
-    @(posedge CLK);
-    #(T / 4);
-    RD = 1'b0;
-    REFSEL = 2;
-    load_edge = edges + 3;
-    repeat (5) @(posedge CLK);
-    check(READY === 1'b0, "change during read: READY high");
-    expect_ready(load_edge, "change during read");
-    expect_reads(1, "change during read, read after");
+    // REFSEL change zero to four periods ahead of the RD edge, two reads asked for
+    foreach (leads[k])
+      refsel_near_reads(codes[k], leads[k] * T + T / 2, 2,
+                        $sformatf("change %0d periods before RD", leads[k]));
+
+    // REFSEL change in each period of a read, two reads asked for
+    for (int period = 0; period < 4; period++)
+      refsel_near_reads(codes[5 + period], -(period * T + T / 4), 2,
+                        $sformatf("change in period %0d of a read", period + 1));
+
+    // REFSEL change in each period of the second of four back-to-back reads
+    for (int period = 0; period < 4; period++)
+      refsel_near_reads(codes[9 + period], -(4 * T + period * T + T / 4), 4,
+                        $sformatf("change in period %0d of the second back-to-back read",
+                                  period + 1));
+
+    // REFSEL taken back inside a read
+    refsel_taken_back((REFSEL + 2) % 4, "change taken back");
 
     // REFSEL changes twice while READY is low, and RD is ignored meanwhile
     WAKE = 12;
