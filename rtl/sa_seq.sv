@@ -95,9 +95,10 @@ module sa_seq (
   // A new code must never reach VSEL or BOOST inside a read. READY falls on the first edge that
   // sees the change, and a read may still start on that very edge, since RD saw READY high. So
   // the load waits for an edge with READY already low and no read left, counting the edge that
-  // ends SAE as part of the read. Without a change the load rewrites the same code.
+  // ends SAE as part of the read. read_busy covers a read's second to fourth edges and late its
+  // fifth. Without a change the load rewrites the same code.
   assign change = ~select[refsel_sync];
-  assign load = ~ready & ~(first | read_busy | late);
+  assign load = ~ready & ~(read_busy | late);
   assign gate_enable = change | ~ready | (refsel_meta != refsel_sync);
 
   always_ff @(posedge clock_gated or negedge reset_n)
