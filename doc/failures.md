@@ -289,3 +289,32 @@ was 5.03 uA, and without the input buffers as well 4.92 uA (pd bench), every inp
 strong driver of the chip.
 The wake bench stopped at tt on 'timestep too small' at the supply's inductor during the first
 read. It now keeps a 50 ps step limit like the power and pd benches, and runs to the end in 174 s.
+
+## Array: the input net's Metal1 as the boost devices' junction
+The boost devices XMKB and XMKR have source and drain on one net, IN or INB. Magic writes such
+a device as one terminal carrying one diffusion's area and a second terminal of zero length, and
+ext2spice fills that second terminal with the whole net's Metal1 area and perimeter the first
+time it meets the net. Both devices came out with as=6.058p ps=49.72u against 0.51p and 3.68u
+drawn, so every IN and INB carried about 5.5 fF of junction that is not drawn and that leaks at
+the hot corners. The shorted dummies on VSS and VDD showed the same, harmlessly. No drawing
+avoids it while source and drain share a net (a one-device layout with a 20 um strap gave
+as=13.45p, and joining both sides in diffusion only moved the area to the drain). The array is
+now signed off on Magic's extraction with those terminals given the drawn diffusion of the
+other side (scripts/drawn_junctions.tcl), and scripts/terminal_areas.tcl fails the build when
+any terminal of that netlist exceeds what its drawn diffusion can hold.
+
+## Sequencer: bench edges that never started a read
+The sequencer bench's cases with PD in mid-read lowered RD in the same time step as the sampling
+edge. Icarus ran that before the edge reached the phase flops through the clock gate's cells, so
+no read started and PD always met an idle sequencer. A monitor that every RD edge seen with READY
+high starts a read showed it with five failures. RD now falls 0.1 ns after the edge.
+
+## Sequencer: a REFSEL change inside a read
+A REFSEL change could move VSEL and BOOST inside a read that READY had accepted, since the edge
+that loaded the new code only looked at the synchroniser and not at the read chain. A read
+started one edge before that load saw VREF move to the new tap in C1, and one started two edges
+before it in C2 with RFS connected, and DOUT was wrong with no flag. READY now falls on the first
+edge that sees the change, a read can still start on that edge, and the new code and the boost
+window load only on an edge that finds READY low and no read left. The sequencer's own
+testbench had checked for the hazard itself (VSEL following the new code inside a read) and now
+checks that VSEL and BOOST hold through it.
