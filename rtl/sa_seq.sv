@@ -43,7 +43,7 @@ module sa_seq (
   logic boost;
   logic [2:0] boost_left;
   logic start, first, late;
-  logic cancel, reference, sense, read_busy;
+  logic cancel, reference, sense, read_busy, read_early;
 
   // Clock gate at the pin
   // The kit cells are instantiated so that synthesis keeps them. The NAND with its inverted
@@ -95,10 +95,12 @@ module sa_seq (
   // A new code must never reach VSEL or BOOST inside a read. READY falls on the first edge that
   // sees the change, and a read may still start on that very edge, since RD saw READY high. So
   // the load waits for an edge with READY already low and no read left, counting the edge that
-  // ends SAE as part of the read. read_busy covers a read's second to fourth edges and late its
-  // fifth. Without a change the load rewrites the same code.
+  // ends SAE as part of the read. read_early covers a read's second and third edges and late its
+  // fourth and fifth. Without a change the load rewrites the same code.
+  // The load must not take read_busy, whose path to PREI_EN sets the gap from PRE to C1. One
+  // more load there made the flow buffer read_busy, and that gap at fs_cold fell to 15 ps.
   assign change = ~select[refsel_sync];
-  assign load = ~ready & ~(read_busy | late);
+  assign load = ~ready & ~(read_early | late);
   assign gate_enable = change | ~ready | (refsel_meta != refsel_sync);
 
   always_ff @(posedge clock_gated or negedge reset_n)
@@ -160,11 +162,13 @@ module sa_seq (
       reference <= 1'b0;
       sense <= 1'b0;
       read_busy <= 1'b0;
+      read_early <= 1'b0;
     end else begin
       cancel <= first;
       reference <= cancel;
       sense <= late;
       read_busy <= first | cancel | reference;
+      read_early <= first | cancel;
     end
 
   // Phase enables

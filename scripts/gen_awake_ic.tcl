@@ -11,7 +11,7 @@ set state {
     count0 0  count1 0  count2 0  count3 0  count4 0  count5 0  count6 0  count7 0
     READY {vdd}
     first 0  late 0
-    CAN_EN 0  reference 0  sense 0  read_busy 0
+    CAN_EN 0  reference 0  sense 0  read_busy 0  read_early 0
     BOOST 0  boost_left0 0  boost_left1 0  boost_left2 0
 }
 

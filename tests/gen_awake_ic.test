@@ -40,7 +40,7 @@ test awake-1.4 {only the clock gate on the inverted clock is held, open} -body {
 
 test awake-1.5 {one line a flop and one for the gate, after the title} -body {
     llength [generate awake_seq.sp]
-} -result 31
+} -result 32
 
 test awake-1.6 {another instance path} -body {
     line_of [generate awake_seq.sp xtop.xs] x32
@@ -57,7 +57,7 @@ test awake-1.8 {routed: the upsized flop on the rising clock is held in the slav
 test awake-1.9 {routed: one line a flop and one for the gate on clock_n} -body {
     set lines [generate awake_routed.sp]
     list [llength $lines] [line_of $lines xfall_gate]
-} -result {31 {.ic v(xmac.xseq.xfall_gate.int_gate)={vdd} v(xmac.xseq.xfall_gate.net1)=0}}
+} -result {32 {.ic v(xmac.xseq.xfall_gate.int_gate)={vdd} v(xmac.xseq.xfall_gate.net1)=0}}
 
 test awake-2.1 {missing file fails} -body {
     generate no_such_netlist.sp

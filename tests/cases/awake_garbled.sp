@@ -27,6 +27,7 @@ X38 CAN_EN clock_fall first EN VDD VSS sg13g2_dfrbpq_1
 X39 reference clock_fall CAN_EN EN VDD VSS sg13g2_dfrbpq_1
 X40 sense clock_fall late EN VDD VSS sg13g2_dfrbpq_1
 X41 read_busy clock_fall _001_ EN VDD VSS sg13g2_dfrbpq_1
+X41E read_early clock_fall _001_e EN VDD VSS sg13g2_dfrbpq_1
 X43 BOOST clock_gated _015_ EN VDD VSS sg13g2_dfrbpq_1
 X44 boost_left2 clock_gated _014_ EN VDD VSS sg13g2_dfrbpq_1
 X45 boost_left1 clock_gated _012_ EN VDD VSS sg13g2_dfrbpq_1

@@ -22,6 +22,7 @@ Xhold_gate clock_gated net38 gate_enable VDD VSS sg13g2_lgcp_1
 Xlate__DFF_PN0_ late clknet_1_1__leaf_clock _006_ net42 VDD VSS sg13g2_dfrbpq_2
 Xfirst__DFF_PN0_ first clknet_1_1__leaf_clock start net31 VDD VSS sg13g2_dfrbpq_1
 Xread_busy__DFF_PN0_ read_busy clknet_1_0__leaf_clock_fall _005_ net33 VDD VSS sg13g2_dfrbpq_1
+Xread_early__DFF_PN0_ read_early clknet_1_0__leaf_clock_fall _005_e net33 VDD VSS sg13g2_dfrbpq_1
 Xreference__DFF_PN0_ reference clknet_1_0__leaf_clock_fall CAN_EN net33 VDD VSS sg13g2_dfrbpq_1
 Xrefsel_meta0__DFF_PP0_ refsel_meta0 clknet_1_0__leaf_clock net5 _015_ VDD VSS sg13g2_dfrbpq_1
 Xrefsel_meta1__DFF_PP0_ refsel_meta1 clknet_1_0__leaf_clock net6 _015_ VDD VSS sg13g2_dfrbpq_1
