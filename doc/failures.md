@@ -318,3 +318,19 @@ edge that sees the change, a read can still start on that edge, and the new code
 window load only on an edge that finds READY low and no read left. The sequencer's own
 testbench had checked for the hazard itself (VSEL following the new code inside a read) and now
 checks that VSEL and BOOST hold through it.
+
+## Sequencer: the code load on read_busy
+The first cut of the REFSEL mend took the code load from read_busy and late. The flow then put a
+buf_1 on read_busy for its added load, and that buffer sat in read_busy's path to PREI_EN. PREIB
+let go 128 ps later, and the gap from PRE off to CAN on at fs_cold fell from about 143 to 15 ps
+(phase_gap, extracted array, limit 100 ps). The load now looks at a flop of its own, read_early
+(first or cancel on the falling edge), which with late covers the same edges, and the gap is
+141 ps again. Yosys merged a plain copy of read_busy into it, so the copy has a D input of its
+own.
+
+## Drivers: SAE earlier for the cycle with ripple
+With 37 MHz ripple at ss_cold the cycle took 9.80 ns on the extracted array with drawn junctions,
+against a goal of 9.7 ns, and CLK to SAE took 1.47 ns of it. A 1 um first NMOS in the SAE chain
+instead of 0.5 um brought SAE 184 ps sooner and the cycle to 9.72 ns, since the latch then took
+80 ps longer once BLS was let go later in SAE. The gap from PREOB off to SAE on at fs_cold fell
+from 141 to 14 ps, so the change was dropped.
