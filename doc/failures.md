@@ -331,6 +331,6 @@ own.
 ## Drivers: SAE earlier for the cycle with ripple
 With 37 MHz ripple at ss_cold the cycle took 9.80 ns on the extracted array with drawn junctions,
 against a goal of 9.7 ns, and CLK to SAE took 1.47 ns of it. A 1 um first NMOS in the SAE chain
-instead of 0.5 um brought SAE 184 ps sooner and the cycle to 9.72 ns, since the latch then took
-80 ps longer once BLS was let go later in SAE. The gap from PREOB off to SAE on at fs_cold fell
-from 141 to 14 ps, so the change was dropped.
+instead of 0.5 um brought SAE 161 ps sooner but the cycle only to 9.72 ns, since the latch then
+took 70 ps longer (ripple_37mhz, refsel 3). The gap from PREOB off to SAE on at fs_cold fell from
+141 to 14 ps (phase_gap), so the change was dropped.
