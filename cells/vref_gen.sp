@@ -7,8 +7,10 @@ XIEN_P ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIEN_N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * header, shared by both strings
-* 72 um keeps its drop near 10 mV at 300 uA and its ff_hot off-current near 0.45 uA
-XHEAD TOP ENB VDD VDD sg13_lv_pmos w=72u l=0.13u ng=12
+* At 0.18 um it leaks 0.20 uA at ff_hot and 105 C against 0.47 uA for 72 um at 0.13 um, and
+* at ss_cold its on-resistance is lower (33 against 35 Ohm), so the drop stays near 10 mV at
+* 300 uA. The longer device's threshold rolls off less in both directions.
+XHEAD TOP ENB VDD VDD sg13_lv_pmos w=100u l=0.18u ng=16
 
 * VREF ladder, 12 units of 0.41 kOhm (243 uA at 1.2 V)
 * The unit sets the 1.2 kOhm source resistance at the 5/12 tap, which with the 16.6 pF of
