@@ -123,6 +123,7 @@ set high7 = 0.04
 
 * Successive approximation: the trip point lies between low and high, 2.5 mV apart after five reads
 set round = 0
+set dip_sum = 0
 repeat 5
   let level = $vref_dc + ($low0 + $high0)/2
   alter vsl0 dc = $&level
@@ -142,11 +143,16 @@ repeat 5
   alter vsl7 dc = $&level
 
   * delete all below drops the save list too, so it is given again for every read
-  save vddn t0n clock vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
+  save vddn t0n clock vref refr dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + xarray.out0 xarray.out1 xarray.out2 xarray.out3 xarray.out4 xarray.out5 xarray.out6 xarray.out7
 + xarray.outb0 xarray.outb1 xarray.outb2 xarray.outb3 xarray.outb4 xarray.outb5 xarray.outb6 xarray.outb7
   stop when v(clock) gt $check1
   tran 10p $t_end 0 50p
+
+  * VREF as RFS lets go of it, against its idle level
+  meas tran vref_rfs find v(vref) when v(refr)=$vh fall=1
+  let value = vref_rfs - $vref_dc
+  set dip = "$&value"
   if $round = 0
     meas tran od0 find v(xarray.out0) at=$t_c1
     meas tran odb0 find v(xarray.outb0) at=$t_c1
@@ -238,54 +244,91 @@ repeat 5
     meas tran d6 find v(dout6) at=$t_sample
     meas tran d7 find v(dout7) at=$t_sample
   end
+  if $round = 0
+    set dip_low0 = $dip
+    set dip_high0 = $dip
+    set dip_low1 = $dip
+    set dip_high1 = $dip
+    set dip_low2 = $dip
+    set dip_high2 = $dip
+    set dip_low3 = $dip
+    set dip_high3 = $dip
+    set dip_low4 = $dip
+    set dip_high4 = $dip
+    set dip_low5 = $dip
+    set dip_high5 = $dip
+    set dip_low6 = $dip
+    set dip_high6 = $dip
+    set dip_low7 = $dip
+    set dip_high7 = $dip
+  end
+
   let middle = ($low0 + $high0)/2
   if d0 gt $vh
     set high0 = "$&middle"
+    set dip_high0 = $dip
   else
     set low0 = "$&middle"
+    set dip_low0 = $dip
   end
   let middle = ($low1 + $high1)/2
   if d1 gt $vh
     set high1 = "$&middle"
+    set dip_high1 = $dip
   else
     set low1 = "$&middle"
+    set dip_low1 = $dip
   end
   let middle = ($low2 + $high2)/2
   if d2 gt $vh
     set high2 = "$&middle"
+    set dip_high2 = $dip
   else
     set low2 = "$&middle"
+    set dip_low2 = $dip
   end
   let middle = ($low3 + $high3)/2
   if d3 gt $vh
     set high3 = "$&middle"
+    set dip_high3 = $dip
   else
     set low3 = "$&middle"
+    set dip_low3 = $dip
   end
   let middle = ($low4 + $high4)/2
   if d4 gt $vh
     set high4 = "$&middle"
+    set dip_high4 = $dip
   else
     set low4 = "$&middle"
+    set dip_low4 = $dip
   end
   let middle = ($low5 + $high5)/2
   if d5 gt $vh
     set high5 = "$&middle"
+    set dip_high5 = $dip
   else
     set low5 = "$&middle"
+    set dip_low5 = $dip
   end
   let middle = ($low6 + $high6)/2
   if d6 gt $vh
     set high6 = "$&middle"
+    set dip_high6 = $dip
   else
     set low6 = "$&middle"
+    set dip_low6 = $dip
   end
   let middle = ($low7 + $high7)/2
   if d7 gt $vh
     set high7 = "$&middle"
+    set dip_high7 = $dip
   else
     set low7 = "$&middle"
+    set dip_low7 = $dip
   end
+  let value = $dip_sum + $dip
+  set dip_sum = "$&value"
   let value = $round + 1
   set round = "$&value"
 end
@@ -299,6 +342,7 @@ let os_c4_mv = ($low4 + $high4)/2*1e3
 let os_c5_mv = ($low5 + $high5)/2*1e3
 let os_c6_mv = ($low6 + $high6)/2*1e3
 let os_c7_mv = ($low7 + $high7)/2*1e3
+let os_mean_mv = (os_c0_mv + os_c1_mv + os_c2_mv + os_c3_mv + os_c4_mv + os_c5_mv + os_c6_mv + os_c7_mv)/8
 let os_ms = (os_c0_mv^2 + os_c1_mv^2 + os_c2_mv^2 + os_c3_mv^2 + os_c4_mv^2 + os_c5_mv^2 + os_c6_mv^2 + os_c7_mv^2)/8
 let os_pinned = (abs(os_c0_mv) gt 37) + (abs(os_c1_mv) gt 37) + (abs(os_c2_mv) gt 37) + (abs(os_c3_mv) gt 37) + (abs(os_c4_mv) gt 37) + (abs(os_c5_mv) gt 37) + (abs(os_c6_mv) gt 37) + (abs(os_c7_mv) gt 37)
 let outdiff_c0_mv = $outdiff_c0
@@ -309,7 +353,21 @@ let outdiff_c4_mv = $outdiff_c4
 let outdiff_c5_mv = $outdiff_c5
 let outdiff_c6_mv = $outdiff_c6
 let outdiff_c7_mv = $outdiff_c7
+
+* the same trip points against VREF at each deciding read's RFS opening
+let os_rfs_c0_mv = (($low0 - $dip_low0) + ($high0 - $dip_high0))/2*1e3
+let os_rfs_c1_mv = (($low1 - $dip_low1) + ($high1 - $dip_high1))/2*1e3
+let os_rfs_c2_mv = (($low2 - $dip_low2) + ($high2 - $dip_high2))/2*1e3
+let os_rfs_c3_mv = (($low3 - $dip_low3) + ($high3 - $dip_high3))/2*1e3
+let os_rfs_c4_mv = (($low4 - $dip_low4) + ($high4 - $dip_high4))/2*1e3
+let os_rfs_c5_mv = (($low5 - $dip_low5) + ($high5 - $dip_high5))/2*1e3
+let os_rfs_c6_mv = (($low6 - $dip_low6) + ($high6 - $dip_high6))/2*1e3
+let os_rfs_c7_mv = (($low7 - $dip_low7) + ($high7 - $dip_high7))/2*1e3
+let os_rfs_mean_mv = (os_rfs_c0_mv + os_rfs_c1_mv + os_rfs_c2_mv + os_rfs_c3_mv + os_rfs_c4_mv + os_rfs_c5_mv + os_rfs_c6_mv + os_rfs_c7_mv)/8
+let vref_dip_mv = $dip_sum/5*1e3
 print os_ms os_pinned os_c0_mv os_c1_mv os_c2_mv os_c3_mv os_c4_mv os_c5_mv os_c6_mv os_c7_mv
+print os_mean_mv os_rfs_mean_mv vref_dip_mv
+print os_rfs_c0_mv os_rfs_c1_mv os_rfs_c2_mv os_rfs_c3_mv os_rfs_c4_mv os_rfs_c5_mv os_rfs_c6_mv os_rfs_c7_mv
 print outdiff_c0_mv outdiff_c1_mv outdiff_c2_mv outdiff_c3_mv outdiff_c4_mv outdiff_c5_mv outdiff_c6_mv outdiff_c7_mv
 .endc
 .end
