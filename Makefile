@@ -5,7 +5,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CONFIG := signoff/senseamp.toml
 export TMPDIR := /tmp
 
-.PHONY: all read test tests rules signoff plots r10 clean
+.PHONY: all read test tests rules signoff plots offset-stats r10 clean
 
 all: build/sa_seq.sp build/sa_seq_routed.sp build/sa_seq_awake.ic cells/sa_array.sp
 
@@ -62,6 +62,10 @@ signoff: all layout
 plots:
 	tclsh scripts/plot_data.tcl build/signoff/senseamp/spec build/plots
 	gnuplot -e "data='build/plots'; out='build/plots'" doc/plots.gp
+
+# mean, within-macro and macro-common offset sigma of each corner and tap, from the last sign-off run
+offset-stats:
+	tclsh scripts/offset_stats.tcl build/signoff/senseamp/spec/offset
 
 # the project's own LU.b and wide-metal spacing checks on the flattened array
 rules: build/layout/sa_array_flat.mag
