@@ -5,7 +5,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CONFIG := signoff/senseamp.toml
 export TMPDIR := /tmp
 
-.PHONY: all read test tests rules signoff plots offset-stats r10 clean
+.PHONY: all read test tests rules signoff plots offset-stats offset-budget r10 clean
 
 all: build/sa_seq.sp build/sa_seq_routed.sp build/sa_seq_awake.ic cells/sa_array.sp
 
@@ -66,6 +66,32 @@ plots:
 # mean, within-macro and macro-common offset sigma of each corner and tap, from the last sign-off run
 offset-stats:
 	tclsh scripts/offset_stats.tcl build/signoff/senseamp/spec/offset
+
+# Offset budget at tt and sf_hot, tap 3, outside CI: mismatch in one device group at a time
+# (0 all, 1 input pair, 2 latch NMOS, 3 latch PMOS, 4 other array switches, 5 output latch,
+# 6 C_SA, 7 phase drivers, 8 ladders) on the extracted and the schematic array, and the read
+# after three back-to-back reads. About 250 runs, some 90 CPU-minutes.
+BUDGET_SAMPLES ?= 6
+BUDGET_GROUPS ?= 0,1,2,3,4,5,6,7,8
+BUDGET := build/offset_budget
+
+offset-budget: all layout
+	for corner in tt sf_hot; do \
+		$(SIGNOFF) sim --out $(BUDGET)/extracted_$$corner $(CONFIG) offset_budget --corner $$corner \
+			--at refsel=3 --at group=$(BUDGET_GROUPS) --at warm=0 --samples $(BUDGET_SAMPLES) -j 3 || exit 1; \
+	done
+	for corner in tt sf_hot; do \
+		$(SIGNOFF) sim --out $(BUDGET)/schematic_$$corner --schematic $(CONFIG) offset_budget --corner $$corner \
+			--at refsel=3 --at group=$(BUDGET_GROUPS) --at warm=0 --samples $(BUDGET_SAMPLES) -j 3 || exit 1; \
+	done
+	for corner in tt sf_hot; do \
+		$(SIGNOFF) sim --out $(BUDGET)/warm_$$corner $(CONFIG) offset_budget --corner $$corner \
+			--at refsel=3 --at group=0 --at warm=3 --samples $(BUDGET_SAMPLES) -j 3 || exit 1; \
+	done
+	for folder in $(BUDGET)/extracted_tt $(BUDGET)/extracted_sf_hot $(BUDGET)/schematic_tt \
+			$(BUDGET)/schematic_sf_hot $(BUDGET)/warm_tt $(BUDGET)/warm_sf_hot; do \
+		tclsh scripts/offset_stats.tcl $$folder/spec/offset_budget || exit 1; \
+	done | tee $(BUDGET)/stats.txt
 
 # the project's own LU.b and wide-metal spacing checks on the flattened array
 rules: build/layout/sa_array_flat.mag

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Offset statistics over the samples of each corner and tap: offset_stats.tcl OFFSET_FOLDER
+# Offset statistics over the samples of each corner and setting: offset_stats.tcl RUN_FOLDER
 
 namespace eval offsetstats {
     variable columns 8
@@ -89,7 +89,18 @@ proc offsetstats::spread {samples} {
     return [list $grand [expr {sqrt($within_variance)}] [expr {sqrt($common_variance)}]]
 }
 
-# Every run folder CORNER_refsel_TAP_sample_N under folder, grouped by corner and tap
+# The log of one run: run.log of a deck, command.log of a command bench
+proc offsetstats::log_of {run} {
+    foreach name {run.log command.log} {
+        set path [file join $run $name]
+        if {[file exists $path]} {
+            return $path
+        }
+    }
+    return [file join $run run.log]
+}
+
+# Every run folder CORNER_NAME_VALUE..._sample_N under folder, grouped by corner and parameters
 proc offsetstats::collect {folder} {
     if {![file isdirectory $folder]} {
         error "no folder $folder"
@@ -97,10 +108,14 @@ proc offsetstats::collect {folder} {
     set groups [dict create]
     foreach run [lsort -dictionary [glob -nocomplain -types d -directory $folder *]] {
         set name [file tail $run]
-        if {![regexp {^(.+)_refsel_(\d+)(?:\.0)?_sample_(\d+)$} $name -> corner tap sample]} {
+        if {![regexp {^(.+?)((?:_[a-z]+_-?\d+(?:\.\d+)?)+)_sample_(\d+)$} $name -> corner params sample]} {
             error "$name is not a run folder of the offset bench"
         }
-        dict lappend groups [list $corner $tap] [read_run [file join $run run.log]]
+        set at {}
+        foreach {-> parameter value} [regexp -all -inline {_([a-z]+)_(-?[\d.]+)} $params] {
+            lappend at $parameter=[expr {$value == int($value) ? int($value) : $value}]
+        }
+        dict lappend groups [list $corner [join $at ,]] [read_run [log_of $run]]
     }
     if {[dict size $groups] == 0} {
         error "no runs in $folder"
@@ -110,7 +125,7 @@ proc offsetstats::collect {folder} {
 
 proc offsetstats::order {groups} {
     variable corners
-    set keys [lsort -integer -index 1 [dict keys $groups]]
+    set keys [lsort -dictionary -index 1 [dict keys $groups]]
     set ordered {}
     foreach corner [concat $corners [lsort [lmap key $keys {lindex $key 0}]]] {
         foreach key [lsearch -all -inline -index 0 -exact $keys $corner] {
@@ -125,22 +140,22 @@ proc offsetstats::order {groups} {
 proc offsetstats::table {folder} {
     variable sets
     set groups [collect $folder]
-    set text "# offsets in mV over the samples of each corner and tap, from $folder;\n"
+    set text "# offsets in mV over the samples of each corner and setting, from $folder;\n"
     append text "# os against VREF's idle level, os_rfs against VREF at the RFS opening;\n"
     append text "# common = sqrt(max(0, var(sample means) - within^2/8))\n"
-    append text [format "%-8s %3s %7s" corner tap samples]
+    append text [format "%-8s %-24s %7s" corner at samples]
     foreach set $sets {
         append text [format " %13s %13s %13s" ${set}_mean ${set}_within ${set}_common]
     }
     append text \n
     foreach key [order $groups] {
-        lassign $key corner tap
+        lassign $key corner at
         set runs [dict get $groups $key]
-        append text [format "%-8s %3d %7d" $corner $tap [llength $runs]]
+        append text [format "%-8s %-24s %7d" $corner $at [llength $runs]]
         foreach set $sets {
             set samples [lmap run $runs {dict get $run $set}]
             if {[catch {spread $samples} figures]} {
-                error "$corner refsel=$tap: $figures"
+                error "$corner $at: $figures"
             }
             append text [format " %13.3f %13.3f %13.3f" {*}$figures]
         }

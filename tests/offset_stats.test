@@ -19,11 +19,16 @@ proc rows {folder} {
 # sqrt(13 - 40/56); the offsets against RFS lie 4 mV higher
 test known-tt {mean, within and common sigma of three samples} -body {
     lindex [rows offset_known] 0
-} -result {tt         3       3         1.000         2.390         3.505         5.000         2.390         3.505}
+} -result {tt       refsel=3                       3         1.000         2.390         3.505         5.000         2.390         3.505}
 
 test known-order {corners in the sign-off order, the tap read from 1.0 as signoff sim writes it} -body {
     lmap row [rows offset_known] {lrange $row 0 2}
-} -result {{tt 3 3} {ss_cold 1 2} {sf_hot 0 2}}
+} -result {{tt refsel=3 3} {ss_cold refsel=1 2} {sf_hot refsel=0 2}}
+
+# sample means 2 and -2 about the same columns: common sqrt(8 - 40/56)
+test known-command {command bench logs, settings in numeric order} -body {
+    lmap row [rows offset_budget_known] {lrange $row 0 5}
+} -result {{tt group=1,refsel=3,warm=0 2 0.000 2.390 2.699} {tt group=10,refsel=3,warm=0 2 0.000 2.390 0.000}}
 
 test known-clipped {equal sample means give no common part; a swapped sign shows in the mean} -body {
     list [lrange [lindex [rows offset_known] 1] 3 5] [lrange [lindex [rows offset_known] 2] 3 8]
