@@ -71,7 +71,7 @@ offset-stats:
 # Offset budget at tt and sf_hot, tap 3, outside CI: mismatch in one device group at a time
 # (0 all, 1 input pair, 2 latch NMOS, 3 latch PMOS, 4 other array switches, 5 output latch,
 # 6 C_SA, 7 phase drivers, 8 ladders) on the extracted and the schematic array, and the read
-# after three back-to-back reads. About 250 runs, some 90 CPU-minutes.
+# after three back-to-back reads. 228 runs, about 80 CPU-minutes here.
 BUDGET_SAMPLES ?= 6
 BUDGET_GROUPS ?= 0,1,2,3,4,5,6,7,8
 BUDGET := build/offset_budget
