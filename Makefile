@@ -71,7 +71,9 @@ offset-stats:
 # Offset budget at tt and sf_hot, tap 3, outside CI: mismatch in one device group at a time
 # (0 all, 1 input pair, 2 latch NMOS, 3 latch PMOS, 4 other array switches, 5 output latch,
 # 6 C_SA, 7 phase drivers, 8 ladders) on the extracted and the schematic array, and the read
-# after three back-to-back reads. 228 runs, about 80 CPU-minutes here.
+# after three back-to-back reads. 228 runs, about 80 CPU-minutes here. Groups 9 to 13 split the
+# switches (input precharge, diode switches, boost, bitline and reference switches, the rest of
+# the column): make offset-budget BUDGET_GROUPS=9,10,11,12,13
 BUDGET_SAMPLES ?= 6
 BUDGET_GROUPS ?= 0,1,2,3,4,5,6,7,8
 BUDGET := build/offset_budget

@@ -5,7 +5,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_bench.tcl]
 
 namespace eval offsetbudget {
-    variable groups {all input latch_n latch_p switch out_latch cap driver ladder}
+    variable groups {all input latch_n latch_p switch out_latch cap driver ladder
+        precharge diode boost bl_switch column_other}
+    variable parts {precharge diode boost bl_switch column_other}
     variable columns 8
 }
 
@@ -41,6 +43,36 @@ proc offsetbudget::group_of {subckt name model nodes} {
         return latch_p
     }
     return switch
+}
+
+# Which part of the switch group a device is: the input precharge, the diode switches, the boost
+# devices, the bitline and reference switches, or the rest of the column
+proc offsetbudget::part_of {subckt model nodes} {
+    if {$subckt eq "bl_switch"} {
+        return bl_switch
+    }
+    set local {}
+    foreach node $nodes {
+        set node [string tolower $node]
+        regsub {^xsa\d+_} $node {} node
+        regsub {^(outb?|bls|rfs|bl)\d+$} $node {\1} node
+        lappend local $node
+    }
+    lassign $local drain gate source
+    set ends [list $drain $source]
+    if {[llength [lsearch -all -inline -regexp $local {^(bls|rfs|bl|vref|vbias)$}]] > 0} {
+        return bl_switch
+    }
+    if {$gate eq "sae" && $drain eq $source && $drain in {in inb}} {
+        return boost
+    }
+    if {$gate eq "can" && (("in" in $ends && "x" in $ends) || ("inb" in $ends && "y" in $ends))} {
+        return diode
+    }
+    if {$model eq "sg13_lv_pmos" && $gate eq "preib" && ("in" in $ends || "inb" in $ends)} {
+        return precharge
+    }
+    return column_other
 }
 
 # The netlist with mm_ok=0 on every device outside group; includes are read in, and a count of
@@ -94,6 +126,9 @@ proc offsetbudget::variant_text {path group countsName subckt} {
             set nodes [lrange $nodes 0 end-1]
             if {[regexp {^(sg13_lv_[np]mos|cap_cmim|rppd|sg13_hv_[np]mos)$} $model]} {
                 set kind [group_of $subckt [lindex $words 0] $model $nodes]
+                if {$kind eq "switch" && $group in $offsetbudget::parts} {
+                    set kind [part_of $subckt $model $nodes]
+                }
                 if {$group eq "all" || $kind eq $group} {
                     dict incr counts $kind
                 } else {

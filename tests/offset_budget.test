@@ -35,6 +35,27 @@ test group-schematic {schematic devices by their subckt and nodes} -body {
         [offsetbudget::group_of vref_gen XR1 rppd {T1 VSS VSS}]
 } -result {input latch_n latch_p switch cap driver ladder}
 
+test part-extracted {parts of the switch group by their nodes} -body {
+    list [offsetbudget::part_of sa_array sg13_lv_nmos {xsa0_in SAE xsa0_in VSS}] \
+        [offsetbudget::part_of sa_array sg13_lv_nmos {xsa0_x CAN xsa0_in VSS}] \
+        [offsetbudget::part_of sa_array sg13_lv_nmos {xsa0_inb CAN xsa0_y VSS}] \
+        [offsetbudget::part_of sa_array sg13_lv_pmos {VDD PREIB xsa0_in VDD}] \
+        [offsetbudget::part_of sa_array sg13_lv_nmos {bls0 REFB VREF VSS}] \
+        [offsetbudget::part_of sa_array sg13_lv_nmos {VSS SAE xsa0_com VSS}] \
+        [offsetbudget::part_of sa_array sg13_lv_pmos {VDD PREIB xsa0_x VDD}]
+} -result {boost diode diode precharge bl_switch column_other column_other}
+
+test part-schematic {parts of the switch group in the schematic} -body {
+    list [offsetbudget::part_of sa_column sg13_lv_nmos {IN CAN X VSS}] \
+        [offsetbudget::part_of bl_switch sg13_lv_nmos {BLS ISO BL VSS}] \
+        [offsetbudget::part_of sa_column sg13_lv_nmos {COM SAE VSS VSS}]
+} -result {diode bl_switch column_other}
+
+test variant-part {only the boost devices keep their mismatch} -body {
+    lassign [offsetbudget::variant [file join $cases budget_extracted.sp] boost] text counts
+    list [kept $text] $counts
+} -result {X364 {boost 1}}
+
 test variant-input {only the input pair keeps its mismatch} -body {
     lassign [offsetbudget::variant [file join $cases budget_extracted.sp] input] text counts
     list [kept $text] $counts
@@ -80,7 +101,7 @@ test body-warm {after three reads the search's origin and the RFS opening move t
 test main-group {a group code out of range fails} -setup {
     array set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_DIR) [temporaryDirectory]
-    set ::env(SIGNOFF_GROUP) 9.0
+    set ::env(SIGNOFF_GROUP) 14.0
     set ::env(SIGNOFF_WARM) 0.0
     set ::env(SIGNOFF_REFSEL) 3.0
 } -body {
@@ -90,6 +111,6 @@ test main-group {a group code out of range fails} -setup {
         unset -nocomplain ::env($name)
     }
     array set ::env [array get saved]
-} -returnCodes error -result {group 9.0 is none of 0 to 8}
+} -returnCodes error -result {group 14.0 is none of 0 to 13}
 
 cleanupTests
