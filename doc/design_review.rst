@@ -270,3 +270,104 @@ Review of the boost window
      - The boost header is sized for leakage first.
      - pd rows at 105 C; vref_settle prints the ladder's power-down current.
      - runs
+
+Review of the whole macro with the drawn array
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 25 10
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - The input boost devices XMKB and XMKR have source and drain on one net and came out of
+       extraction with as=6.058p ps=49.72u against 0.51p and 3.68u drawn, about 5.5 fF of
+       undrawn junction on every IN and INB. With the drawn areas t_sense at ss_cold, tap 3,
+       fell from 1.337 to 1.123 ns.
+     - high
+     - No drawing avoids it, since Magic gives the second terminal of such a device the net's
+       whole Metal1 (design failures). The array is signed off on Magic's extraction with those
+       terminals given their drawn diffusion (scripts/drawn_junctions.tcl), and a 'tool:' row
+       in signoff/pending says what Magic does.
+     - scripts/terminal_areas.tcl on the simulated netlist in make test, before sign-off, with
+       tcltest cases for a good line, the 6.058p line, a perimeter beyond its bound, a garbled
+       line and a missing file; tcltest cases of scripts/drawn_junctions.tcl; every extracted
+       row rerun in CI.
+     - runs
+   * - D2
+     - Sense time and cycle under ripple were not judged. ripple_37mhz at ss_cold, tap 3, gave
+       t_sense 1.518 ns and t_cycle 9.977 ns.
+     - high
+     - The drawn junctions (D1) bring the latch and the cycle back. An earlier SAE was tried
+       and dropped for its break-before-make gap (design failures).
+     - Rows ripple_sync_sense_time, ripple_sync_cycle_time, ripple_37mhz_sense_time and
+       ripple_37mhz_cycle_time at every corner, refsel 3.
+     - runs
+   * - D3
+     - The offset figure mixes the read's own VREF dip, a term common to the eight columns of a
+       sample, and the random part within a sample, and only the first read after an idle
+       spell was measured.
+     - medium
+     - os_ms stays the row's figure. The offset bench also prints the mean over the columns,
+       VREF's dip at the RFS opening and each trip point referred to VREF there.
+       scripts/offset_stats.tcl splits CI's runs into mean, within-macro and macro-common
+       sigma, and the offset budget runs mismatch in one device group at a time.
+     - Offset bench prints in CI; `make offset-stats` on CI's run (README); `make
+       offset-budget` outside CI (README's offset budget).
+     - runs
+   * - D4
+     - A REFSEL change could move VSEL and BOOST inside a read that READY had accepted, and a
+       read request could be dropped with READY high.
+     - medium
+     - READY falls on the first edge that sees the change, a read may still start on that
+       edge, and the new code and the boost window load only on an edge with READY low and no
+       read left. The datasheet states the rule.
+     - seq_bench cases with REFSEL changed zero to four periods before the RD edge, in each
+       period of a read and during back-to-back reads, with monitors on every accepted read;
+       sa_seq_tb; planted fault fault_logic.
+     - runs
+   * - D5
+     - The clean-clone CI of the reviewed commit used 14,062 CPU-s against 12,000.
+     - medium
+     - The offset bench's step control, measured with one bench at one corner.
+     - CI's own times line, in two clean-clone runs (README).
+     - runs
+   * - D6
+     - `make read` failed in a fresh clone, since the read target did not build the layout.
+     - high
+     - The read target depends on the array's simulated netlist, which depends on the layout.
+     - `make read` in a fresh clone, recorded in the README.
+     - runs
+   * - D7
+     - Power-down current is 4.92 uA at ff_hot and 105 C against 5 uA, most of the array's
+       share in the phase drivers' off output devices.
+     - medium
+     - Not taken up yet: cut the leakage at the driver output stages, the ladder headers and
+       the sequencer.
+     - pd rows at 105 C.
+     - runs; the margin is open
+   * - D8
+     - Kickback is 9.13 mV at ff_hot, tap 3, of which about 5.7 mV is the steady droop of
+       back-to-back reads from the VBIAS-to-VREF step of the BLS and RFS nodes.
+     - medium
+     - Not taken up yet: take that step from a tap of its own at VREF's ratio.
+     - kickback and active power rows.
+     - runs; the margin is open
+   * - D9
+     - Back-to-back reads of one 100 kOhm pattern are not judged on the drawn array.
+     - medium
+     - Not taken up yet: r10 on the extracted array as a project row.
+     - `make r10`, outside CI, last run on the schematic.
+     - open (signoff/pending)
+   * - D10
+     - No noise figure exists for the column or for VREF.
+     - medium
+     - Not taken up yet: an input-referred estimate from .noise of the column in its sensing
+       state and of VREF, labelled as an estimate.
+     - none yet.
+     - open (signoff/pending)
