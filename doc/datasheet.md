@@ -27,8 +27,20 @@ PD is asynchronous. While it is high the ladders are off, VREF and VBIAS are par
 is held at 0, READY is low and a running CLK is stopped at the pin. PD must be high at power-up,
 since it is also the reset. When PD falls the sequencer loads the REFSEL code two periods later,
 opens a 20 ns boost window in which a low-resistance ladder brings VREF close to its tap, and
-raises READY max(WAKE, 8) x 4 periods after the code load. A REFSEL change while PD is low does the
-same: READY falls, the new code is loaded, the boost window opens and the count runs again.
+raises READY max(WAKE, 8) x 4 periods after the code load.
+
+REFSEL can change at any time while PD is low. It passes a two-flop synchroniser, and READY falls
+on the third rising CLK edge after the change. A read can still start on that edge, since RD saw
+READY high there, and every read that started with READY high runs to its end on the old tap with
+VSEL, BOOST and VREF unchanged. The new code is loaded, and the boost window opened, on the first
+edge that finds READY low and no read in progress. With no read running that is the fourth edge
+after the change, and otherwise the edge after the one that ends the last read's SAE, five edges
+after that read started. READY rises max(WAKE, 8) x 4 periods after the load. For example, if
+REFSEL changes half a period before an RD edge E, the read at E completes on the old tap, READY
+falls at E+2, the code loads at E+5, and at WAKE = 0 READY returns at E+37. RD held high resumes
+reading on the new tap on the edge after READY rises. A change that REFSEL takes back before the
+load moves nothing, but READY stays low for the whole count from the last edge that saw the
+change. A REFSEL pulse that falls between two rising edges is not seen.
 
 ## Pins
 
