@@ -334,3 +334,19 @@ against a goal of 9.7 ns, and CLK to SAE took 1.47 ns of it. A 1 um first NMOS i
 instead of 0.5 um brought SAE 161 ps sooner but the cycle only to 9.72 ns, since the latch then
 took 70 ps longer (ripple_37mhz, refsel 3). The gap from PREOB off to SAE on at fs_cold fell from
 141 to 14 ps (phase_gap), so the change was dropped.
+
+## Benches: mismatch switched off in one device group
+The offset budget switches mismatch off outside one device group with mm_ok=0. The kit's agauss
+with zero sigma draws no number, so every later device takes the draw meant for the one before
+it. A group run is then a fresh draw, and it compares with the full run only in its statistics,
+not sample by sample. Groups whose spread is below the 2.5 mV step of the search read as zero
+within a macro, and a sample that moves by one step as a whole shows as about 1 mV of common
+offset. The budget treats both as below its resolution.
+
+## Benches: step control of the offset search
+A truncation-error factor (trtol) of 50 with a 200 ps step limit moved 3 of 8 trip points at tt,
+so 30 was kept, which moved 4 of 80 by one step and none by more. Source stepping for the
+operating point settled VREF 1.6 mV off at tt and took 10,236 iterations at ss_cold, so gmin
+stepping stays. One operating point for all five reads has no route in ngspice: tran recomputes
+it unless uic is given, and uic starts every node without an initial condition at zero, while
+the bitline would need about 18 ns to follow a new level.
