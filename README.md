@@ -32,7 +32,11 @@ about 70 ns after the code load at ss_cold instead of some 140 ns. READY then ri
 the code load, about 86 ns after PD falls.
 
 The array is drawn in Magic (layout/sa_array.tcl) and every bench that includes it simulates its
-capacitance extraction. The sequencer is taken through the kit's stock OpenROAD flow, and the
+capacitance extraction. Magic gives a device whose source and drain share a net the whole net's
+Metal1 as a junction, which put about 5.5 fF of undrawn junction on every input node through the
+boost devices. The simulated netlist is therefore Magic's extraction with those terminals set to
+their drawn diffusion (scripts/drawn_junctions.tcl), and `make test` checks every terminal of it
+against what its drawn diffusion can hold (scripts/terminal_areas.tcl). The sequencer is taken through the kit's stock OpenROAD flow, and the
 whole-macro benches simulate its routed netlist at transistor level, with each net's wire
 capacitance from the flow's SPEF. Only the gated clock of the static registers gets a clock
 tree, since every phase flop sits right behind its clock gate.
@@ -200,10 +204,13 @@ gives the floor, so READY never rises before VREF has settled.
 | Command | What it does |
 |---|---|
 | `make` | synthesises the sequencer (build/sa_seq.v), takes it through the stock OpenROAD flow (build/seq_flow) into build/sa_seq_routed.sp, and writes cells/sa_array.sp |
-| `make read` | the read bench at typical, the main job |
-| `make test` | the script and logic tests, the own layout rules, then the whole sign-off as CI runs it |
+| `make read` | the read bench at typical on the extracted array, the main job; it builds the sequencer, the layout and the array's netlist first |
+| `make test` | the script and logic tests, the own layout rules and junction check, then the whole sign-off as CI runs it |
 | `make layout` | draws sa_array in Magic (build/layout/sa_array.mag and .gds) |
 | `make rules` | the project's own LU.b and wide-metal spacing scripts on the flattened array |
+| `make terminal-areas` | the junction check on the array's simulated netlist |
+| `make offset-stats` | mean, within-macro and macro-common offset sigma of each corner and tap, from the last sign-off run |
+| `make offset-budget` | the offset budget at tt and sf_hot, tap 3: mismatch in one device group at a time, schematic and extracted, and a read after back-to-back reads (outside CI, about 80 CPU-minutes) |
 | `make layout-picture` | doc/sa_array_layout.png from the GDS |
 | `make crossings` | the block benches at the four corner crossings, outside CI (doc/corners.md) |
 | `make r10` | twenty back-to-back reads of a 100 kOhm column beside a 10 kOhm one at ss_cold |
