@@ -216,6 +216,11 @@ gives the floor, so READY never rises before VREF has settled.
 | `make r10` | twenty back-to-back reads of a 100 kOhm column beside a 10 kOhm one at ss_cold |
 | `make plots` | the datasheet's plots from the last sign-off run, into build/plots |
 
+`make read` in a fresh clone of commit 942f04d, with an empty HOME, built the sequencer through
+the flow, drew and extracted the array and ran the read bench at tt on both taps in 10 min 7 s
+(10 min 51 s of user time, with other runs sharing the machine). It read every bit right, with
+t_sense 0.775 ns and t_cycle 8.28 ns at refsel 3.
+
 `make test` is the test command that CI runs. Its sign-off step is `signoff run` on each
 configuration in signoff/ (senseamp.toml for every row of the specification, sa_array.toml for the
 array's DRC, LVS, extraction and its own row), and each one's last line is its verdict. Only
