@@ -10,9 +10,10 @@ XMP2 OUTB OUT PS VDD sg13_lv_pmos w=0.6u l=0.2u ng=1
 XMPS PS CAN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * latch NMOS pair
-* 0.2 um2 of gate keeps this pair near 3 mV of offset at the bitline
-XMN1 OUT OUTB X VSS sg13_lv_nmos w=1u l=0.2u ng=1
-XMN2 OUTB OUT Y VSS sg13_lv_nmos w=1u l=0.2u ng=1
+* Its offset is not cancelled, and at 1 um it was the largest term of the offset budget
+* (5.9 mV within the macro at sf_hot), so it is 2 um wide.
+XMN1 OUT OUTB X VSS sg13_lv_nmos w=2u l=0.2u ng=1
+XMN2 OUTB OUT Y VSS sg13_lv_nmos w=2u l=0.2u ng=1
 
 * input pair
 * Its threshold is stored, so it is kept small to keep IN light and the coupling ratio high
@@ -36,9 +37,11 @@ XCB IN BLS cap_cmim w=5.1u l=5.1u
 XCR INB RFS cap_cmim w=5.1u l=5.1u
 
 * diode switches
-* IN sits near its own threshold here, so a long device with its lower threshold is used
-XMDB IN CAN X VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-XMDR INB CAN Y VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+* IN sits near its own threshold here, so a long device with its lower threshold is used.
+* At 0.3 um they left C1 short of settled at the end of cancel 1 at sf_hot, 3.2 mV of offset
+* in the budget, so they are 0.6 um wide.
+XMDB IN CAN X VSS sg13_lv_nmos w=0.6u l=0.5u ng=1
+XMDR INB CAN Y VSS sg13_lv_nmos w=0.6u l=0.5u ng=1
 
 * input boost
 * When SAE rises each of these forms its channel from IN or INB alone, which lifts both

@@ -206,18 +206,18 @@ set floor_plan {
     channel core_nodes {VDD {SP1 SP2} {ON OBN} PS {twist X gap Y} gap {twist OUT gap OUTB} VSS}
     row core_n n up {
         XMS1N 1.0  0.13 VSS ON OUT
-        DN1   0.5  0.2  VSS VSS VSS
-        XMN1A 0.5  0.2  X OUT OUTB
-        XMN2A 0.5  0.2  OUTB Y OUT
+        DN1   1.0  0.2  VSS VSS VSS
+        XMN1A 1.0  0.2  X OUT OUTB
+        XMN2A 1.0  0.2  OUTB Y OUT
         XMEN  0.3  0.5  OUTB OUT CAN
-        XMN2B 0.5  0.2  Y OUTB OUT
-        XMN1B 0.5  0.2  OUT X OUTB
-        DN2   0.5  0.2  VSS VSS VSS
+        XMN2B 1.0  0.2  Y OUTB OUT
+        XMN1B 1.0  0.2  OUT X OUTB
+        DN2   1.0  0.2  VSS VSS VSS
         XMS2N 1.0  0.13 OBN VSS OUTB
     }
     channel core_gates_n {{twist OUT gap OUTB} gap CAN VSS PREIB SAE gap gap {twist IN gap INB}}
     row input_n n down {
-        XMDB  0.3  0.5  IN X CAN
+        XMDB  0.6  0.5  IN X CAN
         DN5   1.0  0.13 VSS VSS VSS
         XMKB  1.5  0.5  IN IN SAE
         XMN3A 0.5  0.25 COM X IN
@@ -227,7 +227,7 @@ set floor_plan {
         XMN3B 0.5  0.25 X COM IN
         XMKR  1.5  0.5  INB INB SAE
         XMFH  1.0  0.13 VSS COM PREIB
-        XMDR  0.3  0.5  Y INB CAN
+        XMDR  0.6  0.5  Y INB CAN
     }
     channel input_nodes {VSS gap {twist X gap Y} gap COM {IN INB} VDD}
     row input_p p up {
