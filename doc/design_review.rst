@@ -316,10 +316,13 @@ Review of the whole macro with the drawn array
      - os_ms stays the row's figure. The offset bench also prints the mean over the columns,
        VREF's dip at the RFS opening and each trip point referred to VREF there.
        scripts/offset_stats.tcl splits CI's runs into mean, within-macro and macro-common
-       sigma, and the offset budget runs mismatch in one device group at a time.
+       sigma, and the offset budget runs mismatch in one device group at a time. Where the
+       budget pointed at sf_hot, the latch NMOS pair is 2 um wide and the diode switches
+       0.6 um; two further attempts toward the stretch row, more VREF decoupling and a wider
+       input pair, were dropped (design failures).
      - Offset bench prints in CI; `make offset-stats` on CI's run (README); `make
        offset-budget` outside CI (README's offset budget).
-     - runs
+     - runs; the stretch row of 8 mV is unmet at ff_hot
    * - D4
      - A REFSEL change could move VSEL and BOOST inside a read that READY had accepted, and a
        read request could be dropped with READY high.

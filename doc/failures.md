@@ -350,3 +350,33 @@ operating point settled VREF 1.6 mV off at tt and took 10,236 iterations at ss_c
 stepping stays. One operating point for all five reads has no route in ngspice: tran recomputes
 it unless uic is given, and uic starts every node without an initial condition at zero, while
 the bitline would need about 18 ns to follow a new level.
+
+## Array: toward the stretch offset of 8 mV
+Three attempts were made at the stretch row offset_sigma_8mv (64 mV^2 at every corner and tap,
+extracted array), each judged with the offset bench at one corner and the read-path benches at
+their worst corner (signoff sim).
+
+1. The latch NMOS pair from 1 to 2 um and the diode switches from 0.3 to 0.6 um, where the
+   offset budget at sf_hot pointed. At sf_hot, refsel 3, os_ms fell from 73.9 to 23.6 mV^2,
+   but ff_hot became the worst corner, 82.2 mV^2 against 83.9 before, with 6.4 to 7.0 mV of
+   mismatch within the macro and a mean of -5.3 to -6.3 mV. The latch took longer at ss_cold
+   (t_sense 1.071 to 1.323 ns on the read bench, 1.186 to 1.377 ns with 37 MHz ripple, cycle
+   9.785 to 9.831 ns), active power rose from 1.029 to 1.058 mW at tt, and 13 bits were wrong
+   in the 15 mV ripple row against 16. It was kept, since every locked row holds and the
+   worst offset fell.
+2. VREF's decoupling from 16.6 to 24.8 pF, since the budget at ff_hot put most of the mean
+   in VREF's step at the RFS opening (5.0 mV). The step fell to about 3.5 mV but the offset
+   against VREF at the opening moved the other way, so the mean at refsel 3 went only from
+   -5.3 to -4.1 mV and the worst os_ms from 82.2 to 81.1 mV^2, while EN and BOOST to VREF
+   within 2 mV with ripple took 102 ns at ss_cold against 80 ns. Dropped.
+3. The input pair from 1 to 2 um on top of the first attempt, since the budget at ff_hot,
+   refsel 3, gave it 4.6 mV within the macro, the cancellation holding its threshold at the
+   current that ends cancel 1 and not at the sensing current. The mismatch within the macro
+   at ff_hot fell to 5.7 to 6.0 mV, but the mean stayed at -4.9 to -6.4 mV, so os_ms came to
+   about 77 mV^2 (mean squared plus within squared over 39 runs), and one run of 40 stopped on
+   'timestep too small' at the supply's inductor (ff_hot, refsel 0). Dropped.
+
+The best figure is that of the first attempt, 82.2 mV^2 (9.1 mV) at ff_hot, and the row stays
+unmet. What is left at ff_hot is a mean of about -5 to -6 mV that is not VREF's step alone,
+and mismatch of the input pair and the latch NMOS in about equal parts (offset budget in the
+README).
