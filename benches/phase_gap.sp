@@ -1,5 +1,10 @@
 phase_drv break-before-make gaps through one read and the next PRE
 
+* A 1 TOhm shunt on every node, as in the offset bench: at the first iteration the bitlines
+* hang on devices still off, and the operating point failed at tt on the drawn array with the
+* 2 um latch devices without it.
+.options rshunt=1e12
+
 * supply through 1 Ohm and 1 nH
 Vsup vsrc 0 {vdd}
 Rsup vsrc vl 1

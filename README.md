@@ -182,6 +182,8 @@ The levers taken so far, each measured with one bench at one corner, are these.
 | Whole-macro benches start awake | read bench at tt: 203 s a run against 356 s from the wake | about -43% on the read bench; the ripple, pd and power benches start awake too |
 | offset: a read ends 8.25 or 9 ns into it once every latch has resolved, and the operating point goes straight to gmin stepping | the same trip points in 46 runs | about -23% on the offset bench |
 | offset: five reads in one transient | tried and dropped: VREF's droop from read to read moved the trip points (doc/failures.md) | none |
+| offset: truncation-error factor 30 and a 200 ps step limit | offset bench at one corner, 10 samples: 76 of 80 trip points the same, 4 moved by one 2.5 mV step | about -40% on the offset bench |
+| read bench: truncation-error factor 30, or a 200 ps step limit | read bench at tt: 246 and 280 s a run against 249 s, and the figures moved | none, not taken |
 
 Three benches keep a 50 ps step limit, since the trapezoidal method stopped on 'timestep too
 small' with a looser one (pd at fs_cold, power and wake at tt).

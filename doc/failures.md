@@ -380,3 +380,12 @@ The best figure is that of the first attempt, 82.2 mV^2 (9.1 mV) at ff_hot, and 
 unmet. What is left at ff_hot is a mean of about -5 to -6 mV that is not VREF's step alone,
 and mismatch of the input pair and the latch NMOS in about equal parts (offset budget in the
 README).
+
+## Benches: phase_gap's operating point on the 2 um latch
+With the latch NMOS at 2 um and the diode switches at 0.6 um, the phase_gap bench stopped at tt
+in CI: dynamic and true gmin stepping and source stepping all failed on the operating point,
+with singular-matrix warnings on an output node of the array and on a clock node of the routed
+sequencer, and the transient's own operating point then failed with 'timestep too small'. The
+bitlines hang on devices that are still off at the first iteration, as in the offset bench,
+whose 1 TOhm shunt on every node (rshunt) the phase_gap bench now has too. It ran at every
+corner with the same gaps (140.95 ps at fs_cold against 140.95 ps before, signoff sim).
