@@ -303,11 +303,13 @@ Review of the whole macro with the drawn array
      - Sense time and cycle under ripple were not judged. ripple_37mhz at ss_cold, tap 3, gave
        t_sense 1.518 ns and t_cycle 9.977 ns.
      - high
-     - The drawn junctions (D1) bring the latch and the cycle back. An earlier SAE was tried
-       and dropped for its break-before-make gap (design failures).
+     - The drawn junctions (D1) bring the latch and the cycle back: t_sense 1.377 ns and
+       t_cycle 9.83 ns at ss_cold, tap 3, with the 2 um latch (CI run of 0bab35f). An earlier
+       SAE was tried and dropped for its break-before-make gap (design failures), so the goal
+       of 9.7 ns is not met.
      - Rows ripple_sync_sense_time, ripple_sync_cycle_time, ripple_37mhz_sense_time and
        ripple_37mhz_cycle_time at every corner, refsel 3.
-     - runs
+     - runs; the 9.7 ns goal is open
    * - D3
      - The offset figure mixes the read's own VREF dip, a term common to the eight columns of a
        sample, and the random part within a sample, and only the first read after an idle
@@ -337,9 +339,12 @@ Review of the whole macro with the drawn array
    * - D5
      - The clean-clone CI of the reviewed commit used 14,062 CPU-s against 12,000.
      - medium
-     - The offset bench's step control, measured with one bench at one corner.
-     - CI's own times line, in two clean-clone runs (README).
-     - runs
+     - The offset bench's step control, measured with one bench at one corner (about -40% on
+       that bench). On this machine the whole CI still used about 19,000 CPU-s, with the
+       offset bench at about 30 s a run.
+     - CI's own times line, in two clean-clone runs (README); row ci_cpu_time in
+       signoff/pending.
+     - open (signoff/pending)
    * - D6
      - `make read` failed in a fresh clone, since the read target did not build the layout.
      - high

@@ -91,7 +91,7 @@ later, in steps of 10 ns.
 
 ## Figures
 
-Every figure below comes from the CI run of commit 288683f (`.ci/run` on a clean clone), and
+Every figure below comes from the CI run of commit 0bab35f (`.ci/run` on a clean clone), and
 each is the worst over the corners tt, ss_cold, ff_hot, sf_hot and fs_cold and over the taps that
 its bench runs. Source says where the figure comes from. "Extracted" means the sense-amplifier
 array as extracted from its layout, with the ladder, the phase drivers and the routed sequencer as
@@ -103,56 +103,64 @@ specification, and the rows below the area are the project's own.
 |---|---|---|---|---|---|
 | Reads of a written pattern at typical | 0 bits wrong | 0 | tt | extracted | read |
 | Reads of a written pattern at 60 mV from VREF | 0 bits wrong | 0 | every corner, taps 0 and 3 | extracted | read |
-| Latch resolution after SAE at 60 mV | at most 1.5 ns | 1.337 ns | ss_cold, tap 3 | extracted | read |
+| Latch resolution after SAE at 60 mV | at most 1.5 ns | 1.323 ns | ss_cold, tap 3 | extracted | read |
+| Latch resolution after SAE at 60 mV, worst with 100 mVpp ripple | at most 1.5 ns | 1.377 ns | ss_cold, tap 3, 37 MHz | extracted | ripple_37mhz |
 | CLK edge to DOUT valid | at most 10 ns | 9.41 ns | ss_cold, tap 3 | extracted | read |
-| Offset sigma, no trim | at most 12 mV | 10.4 mV (108.1 mV^2) | sf_hot, tap 3 | extracted | offset |
-| Offset sigma, stretch goal | at most 8 mV | 10.4 mV, missed | sf_hot, tap 3 | extracted | offset |
+| CLK edge to DOUT valid, worst with 100 mVpp ripple | at most 10 ns | 9.83 ns | ss_cold, tap 3, 37 MHz | extracted | ripple_37mhz |
+| Offset sigma, no trim | at most 12 mV | 9.07 mV (82.2 mV^2) | ff_hot, tap 2 | extracted | offset |
+| Offset sigma, stretch goal | at most 8 mV | 9.07 mV, missed | ff_hot, tap 2 | extracted | offset |
 | Reads at 60 mV with 100 mVpp ripple locked to CLK | 0 bits wrong | 0 | every corner, tap 3 | extracted | ripple_sync |
 | Reads at 60 mV with 100 mVpp ripple at 37 MHz | 0 bits wrong | 0 | every corner, tap 3 | extracted | ripple_37mhz |
-| Peak kickback on VREF at the far column | at most 10 mV | 9.13 mV | ff_hot, tap 3 | extracted | read |
+| Peak kickback on VREF at the far column | at most 10 mV | 9.27 mV | ff_hot, tap 3 | extracted | read |
 | First read after PD falls, complete | at most 400 ns | 96.4 ns | ss_cold | extracted | wake |
 | First read after PD falls, correct | 0 bits wrong | 0 | every corner | extracted | wake |
-| VREF error at READY | at most 2 mV | 0.117 mV | sf_hot | extracted | wake |
-| Power-down current at 105 C | at most 5 uA | 4.92 uA | ff_hot | extracted | pd |
-| VREF while PD is high | at most 5 mV | 0.025 mV | ss_cold, 105 C | extracted | pd |
+| VREF error at READY | at most 2 mV | 0.130 mV | sf_hot | extracted | wake |
+| Power-down current at 105 C | at most 5 uA | 4.91 uA | ff_hot | extracted | pd |
+| VREF while PD is high | at most 5 mV | 0.026 mV | ss_cold, 105 C | extracted | pd |
 | DOUT while PD is high | 0 bits high | 0 | every corner | extracted | pd |
-| Active power, 10 kOhm cells at the 0.2 V tap | at most 1.1 mW | 1.039 mW | tt, 1.2 V | extracted | power |
-| Model wake time against the transistors | at most 10 % | 1.86 % | ss_cold | model | model |
+| Active power, 10 kOhm cells at the 0.2 V tap | at most 1.1 mW | 1.058 mW | tt, 1.2 V | extracted | power |
+| Model wake time against the transistors | at most 10 % | 2.10 % | ss_cold | model | model |
 | Read yield over 10,000 columns at 60 mV (stretch) | reported | 100 % | every corner | model | model |
-| Sequencer bench around the model | 0 failed checks | 0 of 1928 | | RTL | seq_bench |
+| Sequencer bench around the model | 0 failed checks | 0 of 3517 | | RTL | seq_bench |
 | Sequencer reset test, unknown outputs | 0 | 0 | | netlist | seq_reset |
 | Sequencer routing violations | 0 | 0 | | flow | seq_flow |
-| Sequencer setup slack, 5% derate | at least 0 ns | 0.061 ns | slow | flow | seq_flow |
-| Sequencer hold slack, 5% derate | at least 0 ns | 0.050 ns | fast | flow | seq_flow |
+| Sequencer setup slack, 5% derate | at least 0 ns | 0.056 ns | fast | flow | seq_flow |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.066 ns | fast | flow | seq_flow |
 | Sense-amplifier array area | reported | 8878 um2 | | layout | sa_array |
 | DOUT transitions outside SAE | 0 | 0 | every corner | extracted | read |
-| Power-down current with CLK running, above CLK stopped | at most 0.5 uA | 0.176 uA | ff_hot, 105 C | extracted | pd |
-| READY after PD falls, WAKE = 0 | at most 100 ns | 85.8 ns | ss_cold | extracted | wake |
-| Input-device current 100 ps after SAE | at least 5 uA | 13.0 uA | ss_cold | schematic | column |
+| Power-down current with CLK running, above CLK stopped | at most 0.5 uA | 0.177 uA | ff_hot, 105 C | extracted | pd |
+| READY after PD falls, WAKE = 0 | at most 100 ns | 85.9 ns | ss_cold | extracted | wake |
+| Input-device current 100 ps after SAE | at least 5 uA | 12.6 uA | ss_cold | schematic | column |
 | One column reads a 1 and a 0 at 60 mV | 0 bits wrong | 0 | every corner | schematic | column |
-| BLS against a 0.61 V bitline at the end of C2 | at most 5 mV | 3.82 mV | ss_cold | schematic | switch |
-| Ladder tap against its ratio of VDD, with mismatch | at most 2 mV | 0.673 mV | tt | schematic | vref_ratio |
-| Break-before-make gap of the phase lines | at least 100 ps | 142.7 ps | fs_cold | extracted | phase_gap |
-| EN to VREF within 2 mV, 5/12 tap | at most 150 ns | 21.7 ns | ff_hot | schematic | vref_settle |
-| EN and BOOST to VREF within 2 mV, 37 MHz ripple | at most 80 ns | 71.6 ns | ss_cold | schematic | vref_settle |
+| BLS against a 0.61 V bitline at the end of C2 | at most 5 mV | 3.96 mV | ss_cold | schematic | switch |
+| Ladder tap against its ratio of VDD, with mismatch | at most 2 mV | 0.550 mV | tt | schematic | vref_ratio |
+| Break-before-make gap of the phase lines | at least 100 ps | 140.9 ps | fs_cold | extracted | phase_gap |
+| EN to VREF within 2 mV, 5/12 tap | at most 150 ns | 21.7 ns | fs_cold | schematic | vref_settle |
+| EN and BOOST to VREF within 2 mV, 37 MHz ripple | at most 80 ns | 71.2 ns | ss_cold | schematic | vref_settle |
 | VREF deviation with 100 mVpp at 37 MHz | at most 6 mV | 5.15 mV | ff_hot | schematic | vref_settle |
 | Reads at 15 mV with ripple locked to CLK | 0 bits wrong | 0 | ss_cold, tap 3 | extracted | ripple_sync |
-| Reads at 15 mV with ripple at 37 MHz | 0 bits wrong | 27 of 80, missed | ss_cold, tap 3 | extracted | ripple_37mhz |
+| Reads at 15 mV with ripple at 37 MHz | 0 bits wrong | 13 of 80, missed | ss_cold, tap 3 | extracted | ripple_37mhz |
+| Latch resolution at 60 mV, ripple locked to CLK | at most 1.5 ns | 0.973 ns | sf_hot, tap 3 | extracted | ripple_sync |
+| CLK edge to DOUT valid, ripple locked to CLK | at most 10 ns | 9.32 ns | ss_cold, tap 3 | extracted | ripple_sync |
+| Latch resolution at 60 mV, ripple at 37 MHz | at most 1.5 ns | 1.377 ns | ss_cold, tap 3 | extracted | ripple_37mhz |
+| CLK edge to DOUT valid, ripple at 37 MHz | at most 10 ns | 9.83 ns | ss_cold, tap 3 | extracted | ripple_37mhz |
 | Two reads of the array alone with source phases | 0 bits wrong | 0 | tt, ss_cold, ff_hot | extracted | array_read |
-| Latch resolution on the array alone (stretch) | at most 0.5 ns | 0.769 ns, missed | ss_cold, tap 0 | extracted | array_read |
+| Latch resolution on the array alone (stretch) | at most 0.5 ns | 0.748 ns, missed | ss_cold, tap 0 | extracted | array_read |
 
-Other figures of the same run, with no limit of their own: the sequencer takes 0.231 mW of the
-active power and leaks 2.11 uA of the power-down current at ff_hot and 105 C. CLK to SAE is 0.71
-to 1.30 ns over the corners (read bench) and 1.47 ns at most with 37 MHz ripple at ss_cold. Each
-read takes 36 to 52 fC from VREF (read bench). The sequencer's enables leave it 1.22 ns after
+Other figures of the same run, with no limit of their own: the sequencer takes 0.251 mW of the
+active power and leaks 2.36 uA of the power-down current at ff_hot and 105 C. CLK to SAE is 0.73
+to 1.35 ns over the corners (read bench) and 1.54 ns at most with 37 MHz ripple at ss_cold. Each
+read takes 33 to 55 fC from VREF (read bench). The sequencer's enables leave it 1.23 ns after
 their CLK edge at the latest at the slow corner and 0.51 ns at the fast one, and spread by
-0.55 and 0.23 ns (seq_flow). The model's wake time is within 0.11 to 1.86 % of the transistors'.
+0.51 and 0.21 ns (seq_flow). The model's wake time is within 0.11 to 2.10 % of the transistors'.
+Offset sigma is split by corner and tap into its mean, the part within the macro and the part
+common to the macro in the README's offset split.
 
 ## Curves
 
 The plots are made by doc/plots.gp (gnuplot) from the data that scripts/plot_data.tcl gathers
 out of a sign-off run's folder. `make plots` does both for the last run, and the ones here come
-from the CI run of commit 288683f.
+from the CI run of commit 0bab35f.
 
 ![VREF wake](wake.png)
 
@@ -164,7 +172,7 @@ corner. The notch at about 25 ns is the boost switches' charge when BOOST falls.
 ![Offset sigma](offset.png)
 
 Offset sigma over the eight columns at each tap and corner (offset bench, extracted array), the
-root of the mean variance of 10 mismatch samples. The worst is 10.4 mV at sf_hot.
+root of the mean variance of 10 mismatch samples. The worst is 9.07 mV at ff_hot.
 
 ![Sense time](sense.png)
 
