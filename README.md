@@ -56,7 +56,8 @@ the model's wake time with the transistors'.
 Every figure comes from one run of `.ci/run` on a clean clone of commit 0bab35f with a copy of
 the shared folder beside it. It ended SIGNOFF OPEN for signoff/senseamp.toml, with the one
 failing row standing in `signoff/pending`, and SIGNOFF PASS for signoff/sa_array.toml. A run of
-commit 76bcc13 without the shared folder gave every figure the same, except that the phase_gap
+commit 54d5204 (documents changed only) with nothing beside it ended the same way with every
+figure the same. One of commit 76bcc13 gave every figure the same, except that the phase_gap
 bench's operating point failed at tt (doc/failures.md), so it ended SIGNOFF FAIL. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) gives every figure with its limit, its worst corner and
 whether it comes from the model, a schematic or the extracted array, and its plots.
@@ -70,7 +71,7 @@ power-down current (4.91 uA against 5 uA at ff_hot and 105 C), kickback (9.27 mV
 (9.83 ns against 10 ns). The model's wake time is within 2.1% of the transistors' at every
 corner, and the sequencer meets its bench, its reset test and the flow's rows. One row of the
 project's own misses: with the bitlines 15 mV from VREF and 37 MHz ripple, 13 of 80 bits are
-wrong at ss_cold, where the latch takes 1.8 to 2.5 ns in the supply's low phase
+wrong at ss_cold, where the latch took up to 2.23 ns after SAE in the supply's low phase
 (doc/failures.md).
 
 Where a figure is also judged with supply ripple, the table gives the worst of the quiet read
@@ -233,9 +234,12 @@ Dummies on the BLS and RFS islands would cut it by about a quarter and are not d
 The whole CI is held to 12,000 CPU-s, and on this machine it is not met. In the clean-clone run
 of commit 0bab35f with a copy of the shared folder beside it, the processes of CI used
 18,450 CPU-s (18,363 s user and 87 s system, bash's `times` at the end of `.ci/run`), and the
-whole CI took 2684 s on 8 cores. A clean-clone run of commit 76bcc13 with nothing beside it used
-18,998 CPU-s (18,902 s user and 96 s system) in 2867 s. The budget stands as an unmet
-row, ci_cpu_time, in `signoff/pending`.
+whole CI took 2684 s on 8 cores. A clean-clone run of commit 54d5204, which differs from 0bab35f
+only in documents, with nothing beside it, ended the same way with every figure the same and
+used 17,880 CPU-s (17,795 s user and 85 s system) in 2618 s. A clean-clone run of commit
+76bcc13 with nothing beside it used 18,998 CPU-s (18,902 s user and 96 s system) in 2867 s and
+ended SIGNOFF FAIL on phase_gap's operating point. The budget stands as an unmet row,
+ci_cpu_time, in `signoff/pending`.
 
 Earlier clean-clone runs, of commits 4e9a659 and 7424819, used 10,830 to 14,107 CPU-s, with the
 offset bench's 200 runs adding up to 4402 s of wall time, about 22 s a run, before its step
