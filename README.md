@@ -288,6 +288,8 @@ The levers taken so far, each measured with one bench at one corner, are these.
 | offset: five reads in one transient | tried and dropped: VREF's droop from read to read moved the trip points (doc/failures.md) | none |
 | offset: truncation-error factor 30 and a 200 ps step limit | offset bench at one corner, 10 samples: 76 of 80 trip points the same, 4 moved by one 2.5 mV step | about -40% on the offset bench |
 | read bench: truncation-error factor 30, or a 200 ps step limit | read bench at tt: 246 and 280 s a run against 249 s, and the figures moved | none, not taken |
+| phase_gap: a 25 ps step limit instead of 10 ps, or reltol at its default instead of 1e-4 | phase_gap at fs_cold on commit a18a6c7's design, one run alone: 168 and 222 s of user time against 177 s, gap 141.08 and 140.93 ps against 140.95 ps | none, not taken |
+| offset: what the operating points cost | offset bench at tt, refsel 3, with a separate op before each of the five reads of one sample: 0.9 to 5.0 s an op, 11.8 s in all, against about 29 s for a whole run | none yet; an operating point that needs no gmin stepping would be the largest lever left |
 
 Three benches keep a 50 ps step limit, since the trapezoidal method stopped on 'timestep too
 small' with a looser one (pd at fs_cold, power and wake at tt).
