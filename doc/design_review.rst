@@ -340,8 +340,8 @@ Review of the whole macro with the drawn array
      - The clean-clone CI of the reviewed commit used 14,062 CPU-s against 12,000.
      - medium
      - The offset bench's step control, measured with one bench at one corner (about -40% on
-       that bench). On this machine the whole CI still used about 19,000 CPU-s, with the
-       offset bench at about 30 s a run.
+       that bench). On this machine the whole CI still used 17,880 to 18,998 CPU-s in three
+       clean-clone runs, with the offset bench at about 30 s a run.
      - CI's own times line, in two clean-clone runs (README); row ci_cpu_time in
        signoff/pending.
      - open (signoff/pending)

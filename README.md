@@ -176,8 +176,10 @@ time (6 samples each, schematic and extracted array) and a read after three back
 The first table is the run of commit 7278b13, before the latch NMOS and the diode switches
 were widened, which pointed at them; the second is the same bench at ff_hot on the extracted
 array of commit 20e39ca, which has them widened (signoff sim of the offset_budget bench with
-the make target's settings, groups 0 to 8). Figures are sigma within the macro in mV; "none"
-is a run with no mismatch, whose spread is the columns' systematic difference.
+the make target's settings, groups 0 to 8). Figures are sigma within the macro in mV. At
+ff_hot the rows of the phase drivers and the ladders are the same to the last digit (0.88 mV,
+mean -5.94 mV), which points to the columns' systematic difference and not to mismatch in
+those blocks.
 
 | Group, commit 7278b13 | tt, extracted | sf_hot, extracted |
 |---|---|---|
